@@ -1,0 +1,204 @@
+"""Measurements on ngspice results: spectra, peaks, settling, knee, noise and loop margin."""
+import math
+import pathlib
+
+import numpy as np
+
+
+class MeasureError(ValueError):
+    """A record that cannot give the figure asked for."""
+
+
+# READING
+
+def read_table(path, names):
+    """Columns of an ngspice wrdata file (wr_singlescale, wr_vecnames) by name."""
+    path = pathlib.Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    lines = path.read_text().split("\n")
+    header = lines[0].split()
+    if not header:
+        raise MeasureError(f"{path}: empty file")
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise MeasureError(f"{path}: no column {', '.join(missing)} (has {', '.join(header)})")
+    try:
+        data = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+    except ValueError as error:
+        raise MeasureError(f"{path}: unreadable number ({error})") from None
+    if data.ndim != 2 or data.shape[0] < 2 or data.shape[1] != len(header):
+        raise MeasureError(f"{path}: ragged or short table")
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: NaN or infinity in the table")
+    return {name: data[:, header.index(name)] for name in names}
+
+
+def _checked_record(time, value):
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 3:
+        raise MeasureError("time and value must be equal 1-D records of three points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))):
+        raise MeasureError("record holds NaN or infinity")
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time must rise strictly")
+    return time, value
+
+
+# SPECTRUM
+
+def harmonics(time, value, frequency, cycles, count=10, points_per_cycle=256):
+    """Amplitudes of the fundamental and its harmonics over the last whole cycles of a record."""
+    time, value = _checked_record(time, value)
+    span = cycles / frequency
+    if cycles < 1 or time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {cycles} cycles")
+    if count * 2 >= points_per_cycle:
+        raise MeasureError("too few points per cycle for the harmonics asked")
+    samples = int(cycles * points_per_cycle)
+    grid = time[-1] - span + np.arange(samples) * (span / samples)
+    window = np.interp(grid, time, value)
+    spectrum = np.fft.rfft(window) / samples * 2
+    return np.abs(spectrum[[cycles * order for order in range(1, count + 1)]])
+
+
+def thd_db(time, value, frequency, cycles, count=10):
+    """Total harmonic distortion, harmonics 2 to count, in dB of the fundamental."""
+    levels = harmonics(time, value, frequency, cycles, count)
+    if levels[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(math.sqrt(np.sum(levels[1:] ** 2)) / levels[0])
+
+
+# PEAKS AND SETTLING
+
+def peaks(time, value, start=None, floor=0.0):
+    """Times and magnitudes of the positive and negative peaks above floor, vertex-interpolated."""
+    time, value = _checked_record(time, value)
+    found = []
+    for sign in (1.0, -1.0):
+        wave = sign * value
+        middle = np.flatnonzero((wave[1:-1] > wave[:-2]) & (wave[1:-1] >= wave[2:]) & (wave[1:-1] > floor)) + 1
+        for index in middle:
+            t1, y1 = time[index], wave[index]
+            left, right = time[index - 1] - t1, time[index + 1] - t1
+            slope_left = (wave[index - 1] - y1) / left
+            slope_right = (wave[index + 1] - y1) / right
+            curve = (slope_left - slope_right) / (left - right)
+            if curve < 0:
+                tilt = slope_left - curve * left
+                offset = min(max(-tilt / (2 * curve), left), right)
+                found.append((t1 + offset, y1 + tilt * offset + curve * offset * offset))
+            else:
+                found.append((t1, y1))
+    found.sort()
+    result = np.array(found).reshape(-1, 2)
+    if start is not None:
+        result = result[result[:, 0] >= start]
+    if result.shape[0] == 0:
+        raise MeasureError("no peak in the record")
+    return result[:, 0], result[:, 1]
+
+
+def settle_time(peak_times, peak_values, step_time, tolerance_db, hold=6):
+    """Time after step_time until every later peak lies within tolerance_db of the last one.
+
+    At least hold peaks must lie in the settled stretch, so a record that ends while still moving fails.
+    """
+    peak_times = np.asarray(peak_times, dtype=float)
+    peak_values = np.asarray(peak_values, dtype=float)
+    after = peak_times > step_time
+    if np.count_nonzero(after) < 3:
+        raise MeasureError("fewer than three peaks after the step")
+    times, values = peak_times[after], peak_values[after]
+    if np.any(values <= 0):
+        raise MeasureError("peak magnitudes must be positive")
+    error = np.abs(20 * np.log10(values / values[-1]))
+    outside = np.flatnonzero(error > tolerance_db)
+    if outside.size == 0:
+        return times[0] - step_time
+    if outside[-1] >= len(times) - hold:
+        raise MeasureError("still unsettled at the end of the record")
+    return times[outside[-1] + 1] - step_time
+
+
+def worst_peak_error_db(peak_times, peak_values, start, final):
+    """Largest departure in dB of any peak at or after start from the final amplitude."""
+    peak_times = np.asarray(peak_times, dtype=float)
+    peak_values = np.asarray(peak_values, dtype=float)
+    chosen = peak_values[peak_times >= start]
+    if chosen.size == 0:
+        raise MeasureError("no peak after the start time")
+    if final <= 0 or np.any(chosen <= 0):
+        raise MeasureError("amplitudes must be positive")
+    return float(np.max(np.abs(20 * np.log10(chosen / final))))
+
+
+# KNEE
+
+def find_knee(compression_db, low, high, target_db=1.0, steps=8):
+    """Input amplitude where compression_db(amplitude) reaches target_db, by bisection in log amplitude."""
+    if not 0 < low < high:
+        raise MeasureError("the knee search needs 0 < low < high")
+    at_low, at_high = compression_db(low), compression_db(high)
+    if not at_low < target_db < at_high:
+        raise MeasureError(f"knee not bracketed: {at_low:.2f} dB at {low:.4g}, {at_high:.2f} dB at {high:.4g}")
+    for _ in range(steps):
+        middle = math.sqrt(low * high)
+        if compression_db(middle) < target_db:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+# NOISE
+
+def integrated_noise(frequency, density, low, high):
+    """RMS of a noise density (per root hertz) integrated from low to high."""
+    frequency = np.asarray(frequency, dtype=float)
+    density = np.asarray(density, dtype=float)
+    if frequency.ndim != 1 or frequency.shape != density.shape or frequency.size < 2:
+        raise MeasureError("frequency and density must be equal 1-D records")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(density))):
+        raise MeasureError("noise record holds NaN or infinity")
+    if np.any(np.diff(frequency) <= 0) or np.any(density < 0):
+        raise MeasureError("frequency must rise and density must not be negative")
+    if frequency[0] > low * (1 + 1e-9) or frequency[-1] < high * (1 - 1e-9):
+        raise MeasureError(f"record {frequency[0]:.4g} to {frequency[-1]:.4g} Hz misses {low:g} to {high:g} Hz")
+    inside = (frequency > low) & (frequency < high)
+    grid = np.concatenate(([low], frequency[inside], [high]))
+    power = np.exp(np.interp(np.log(grid), np.log(frequency), np.log(np.maximum(density, 1e-300) ** 2)))
+    return math.sqrt(np.trapezoid(power, grid))
+
+
+# LOOP
+
+def middlebrook(voltage_ratio, current_ratio):
+    """Loop gain from Middlebrook's double injection, T = (Tv Ti - 1) / (Tv + Ti + 2)."""
+    tv = np.asarray(voltage_ratio, dtype=complex)
+    ti = np.asarray(current_ratio, dtype=complex)
+    return (tv * ti - 1) / (tv + ti + 2)
+
+
+def phase_margin(frequency, loop_gain):
+    """Crossover frequency and phase margin in degrees of a loop gain positive at low frequency."""
+    frequency = np.asarray(frequency, dtype=float)
+    loop_gain = np.asarray(loop_gain, dtype=complex)
+    if frequency.size < 2 or frequency.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)):
+        raise MeasureError("bad loop-gain record")
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
+    if loop_gain[0].real <= 0:
+        raise MeasureError("loop gain is not positive at low frequency: the feedback is not negative")
+    below = np.flatnonzero(magnitude <= 1)
+    if below.size == 0:
+        raise MeasureError("no unity-gain crossing in the record")
+    index = below[0]
+    phase = np.unwrap(np.angle(loop_gain))
+    share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+    crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+    return crossing, 180 + math.degrees(crossing_phase)

@@ -1,0 +1,126 @@
+"""Limiting at maximum volume: knee search, then a 12 dB input step from the knee."""
+import math
+import os
+import pathlib
+import subprocess
+import sys
+
+import numpy as np
+
+from anolevel import measure
+
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+KNEE = 0.25                      # knee peak per side above VCM, set through VTH
+VOLUME = 0.3                     # VC above VDD/2: maximum volume
+STEP = 10 ** (12 / 20)
+SETTLE_RECORD = 20e-3            # each knee-search run
+STEP_AT = 20e-3
+STEP_RECORD = 50e-3
+SEARCH_STEPS = 6
+
+
+class BenchError(RuntimeError):
+    pass
+
+
+def environment():
+    names = ("SIGNOFF_HEADER", "SIGNOFF_NETLIST", "SIGNOFF_DIR")
+    missing = [name for name in names if not os.environ.get(name)]
+    if missing:
+        raise BenchError(f"not run by signoff: {', '.join(missing)} unset")
+    return [pathlib.Path(os.environ[name]) for name in names]
+
+
+def deck(stimulus, analysis):
+    header, netlist, _ = environment()
+    microphone = (ROOT / "benches" / "microphone.inc").read_text().replace("$ROOT", str(ROOT))
+    return "\n".join([
+        "anolevel limiting run",
+        f".include {header}",
+        f".include {netlist}",
+        f".param volume={VOLUME} knee={KNEE}",
+        stimulus,
+        "vpd pd 0 0",
+        microphone,
+        ".control",
+        "set num_threads=1",
+        "set wr_singlescale",
+        "set wr_vecnames",
+        analysis,
+        ".endc",
+        ".end", ""])
+
+
+def simulate(name, text, result):
+    folder = environment()[2]
+    path = folder / f"{name}.sp"
+    path.write_text(text)
+    (folder / result).unlink(missing_ok=True)
+    run = subprocess.run(["ngspice", "-b", path.name], cwd=folder, capture_output=True, text=True)
+    (folder / f"{name}.log").write_text(run.stdout + run.stderr)
+    if run.returncode != 0 or not (folder / result).is_file():
+        raise BenchError(f"ngspice failed on {name}; see {name}.log")
+    return folder / result
+
+
+def small_signal_gain():
+    analysis = "\n".join(["op", "let level = v(vth) - v(xdut.vcm)", "echo \"$&level\" > knee.txt",
+                           "ac lin 1 1k 1k", "let gain = abs(v(outp) - v(outn))", "echo \"$&gain\" > gain.txt"])
+    simulate("gain", deck("vsig sig 0 dc 0 ac 1", analysis), "gain.txt")
+    folder = environment()[2]
+    try:
+        return float((folder / "gain.txt").read_text()), float((folder / "knee.txt").read_text())
+    except (OSError, ValueError) as error:
+        raise BenchError(f"unreadable small-signal result ({error})") from None
+
+
+def tone_run(name, source, record):
+    analysis = f"save outp outn sig\ntran 5u {record} 0 5u\nlet vod = v(outp) - v(outn)\nwrdata {name}.dat vod v(sig)"
+    return measure.read_table(simulate(name, deck(source, analysis), f"{name}.dat"), ["time", "vod", "v(sig)"])
+
+
+def steady_gain(amplitude, index):
+    table = tone_run(f"search{index}", f"vsig sig 0 dc 0 sin(0 {amplitude:.6g} 1k)", SETTLE_RECORD)
+    output = measure.harmonics(table["time"], table["vod"], 1e3, cycles=2, count=1)[0]
+    return output / amplitude
+
+
+def main():
+    gain, knee_level = small_signal_gain()
+    if knee_level <= 0:
+        raise BenchError(f"VTH lies {knee_level:.3f} V below the internal VCM")
+    nominal = 2 * knee_level / gain
+    runs = iter(range(100))
+
+    def compression(amplitude):
+        return 20 * math.log10(gain / steady_gain(amplitude, next(runs)))
+
+    knee = measure.find_knee(compression, nominal * 0.35, nominal * 2.0, target_db=1.0, steps=SEARCH_STEPS)
+    knee_output = steady_gain(knee, next(runs)) * knee
+
+    source = (f"bsig sig 0 v = {knee:.6g} * sin(2 * pi * 1k * time) * "
+              f"(time < {STEP_AT} ? 1 : {STEP:.6g})")
+    table = tone_run("step", source, STEP_RECORD)
+    times, values = measure.peaks(table["time"], table["vod"], floor=0.5 * knee_output)
+    before = values[(times > STEP_AT - 4e-3) & (times < STEP_AT)]
+    if before.size < 4:
+        raise BenchError("too few peaks before the step")
+    after = values[times > STEP_AT]
+    settle = measure.settle_time(times, values, STEP_AT, 0.5)
+    limited = table["time"] >= STEP_RECORD - 4.5e-3
+    figures = {
+        "rise_db": 20 * math.log10(after[-1] / np.mean(before)),
+        "settle_ms": settle * 1e3,
+        "knee_in_mv": knee * 1e3,
+        "knee_err_db": 20 * math.log10((knee_output / 2) / knee_level),
+        "limited_thd_db": measure.thd_db(table["time"][limited], table["vod"][limited], 1e3, cycles=4),
+    }
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except (BenchError, measure.MeasureError, OSError) as error:
+        sys.exit(f"limit: {error}")

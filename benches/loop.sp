@@ -1,0 +1,99 @@
+anolevel loop gains at minimum volume: differential, common mode and VA rail
+.param volume=-0.3 knee=0.25
+vdd vdd 0 {vdd}
+iref 0 ibias dc 1u
+vvc vc 0 {vdd / 2 + volume}
+vvth vth 0 {0.45 + knee}
+vpd pd 0 0
+
+* MICROPHONE
+vsig sig 0 dc 0
+esp mp 0 sig 0 0.5
+esn mn 0 sig 0 -0.5
+rsp mp cp 1k
+rsn mn cn 1k
+ccp cp inp 1u
+ccn cn inn 1u
+
+* AMPLIFIER, OPENED AT O1P/O1N AND VA/VAS
+xbias vdd 0 ibias pd inp inn vcm va vas vmid vbp vbn pdb anolevel_bias
+xcore vdd 0 inp inn outp outn v1 v2 va vbp vcmfb o1p o1n anolevel_core
+xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb anolevel_output_stage
+xgain vdd 0 vc vmid e va v1 v2 vbn anolevel_gain_control
+xpeak vdd 0 outp outn vth vmid e pd pdb vbp vbn anolevel_peak_detector
+clp outp 0 5p
+cln outn 0 5p
+
+* INJECTION
+vinjp o1p_stage o1p dc 0 ac 0
+vinjn o1n_stage o1n dc 0 ac 0
+iinjp 0 o1p_stage dc 0 ac 0
+iinjn 0 o1n_stage dc 0 ac 0
+vinja vas va dc 0 ac 0
+iinja 0 vas dc 0 ac 0
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+
+* differential
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = -1
+ac dec 20 10 100meg
+let tv = -(v(o1p) - v(o1n)) / (v(o1p_stage) - v(o1n_stage))
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata dm_voltage.dat tv_re tv_im
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = -1
+ac dec 20 10 100meg
+let current = (i(vinjn) - i(vinjp)) / 2
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata dm_current.dat ti_re ti_im
+
+* common mode
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinjp[acmag] = 1
+alter @vinjn[acmag] = 1
+ac dec 20 10 100meg
+let tv = -(v(o1p) + v(o1n)) / (v(o1p_stage) + v(o1n_stage))
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata cm_voltage.dat tv_re tv_im
+alter @vinjp[acmag] = 0
+alter @vinjn[acmag] = 0
+alter @iinjp[acmag] = 1
+alter @iinjn[acmag] = 1
+ac dec 20 10 100meg
+let current = -(i(vinjp) + i(vinjn)) / 2
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata cm_current.dat ti_re ti_im
+
+* VA rail
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinja[acmag] = 1
+ac dec 20 10 100meg
+let tv = -v(va) / v(vas)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata va_voltage.dat tv_re tv_im
+alter @vinja[acmag] = 0
+alter @iinja[acmag] = 1
+ac dec 20 10 100meg
+let current = -i(vinja)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata va_current.dat ti_re ti_im
+.endc
+.end

@@ -1,0 +1,117 @@
+"""Figures from the files that a bench deck wrote in its run folder."""
+import math
+import os
+import pathlib
+import sys
+
+import numpy as np
+
+from anolevel import measure
+
+FOLDER = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
+
+
+def knee_level():
+    path = FOLDER / "knee.txt"
+    try:
+        level = float(path.read_text().split()[0])
+    except (OSError, IndexError, ValueError):
+        raise measure.MeasureError(f"{path}: no knee level") from None
+    if level <= 0:
+        raise measure.MeasureError(f"knee level {level:.3g} V is not above VCM")
+    return level
+
+
+def knee_margin_db(differential_peak):
+    return 20 * math.log10(knee_level() / (differential_peak / 2))
+
+
+def noise():
+    table = measure.read_table(FOLDER / "noise.dat", ["frequency", "inoise_spectrum"])
+    total = measure.integrated_noise(table["frequency"], table["inoise_spectrum"], 100, 8e3)
+    return {"vn_in_uvrms": total * 1e6}
+
+
+def thd():
+    table = measure.read_table(FOLDER / "thd.dat", ["time", "vod"])
+    time, output = table["time"], table["vod"]
+    window = time >= time[-1] - 4e-3
+    swing = output[window].max() - output[window].min()
+    return {"thd_db": measure.thd_db(time, output, 1e3, cycles=4),
+            "vout_vpp": swing,
+            "knee_margin_db": knee_margin_db(swing / 2)}
+
+
+def tone():
+    table = measure.read_table(FOLDER / "tone.dat", ["time", "vod", "v(sig)"])
+    output = measure.harmonics(table["time"], table["vod"], 1e3, cycles=4, count=1)[0]
+    source = measure.harmonics(table["time"], table["v(sig)"], 1e3, cycles=4, count=1)[0]
+    return {"gain_db": 20 * math.log10(output / source), "knee_margin_db": knee_margin_db(output)}
+
+
+def wakeup(release=200e-6, delay=500e-6):
+    table = measure.read_table(FOLDER / "wakeup.dat", ["time", "vod"])
+    time, output = table["time"], table["vod"]
+    final = measure.harmonics(time, output, 4e3, cycles=4, count=1)[0]
+    times, values = measure.peaks(time, output, start=release + delay, floor=0.3 * final)
+    return {"peak_err_db": measure.worst_peak_error_db(times, values, release + delay, final),
+            "knee_margin_db": knee_margin_db(final)}
+
+
+def vc_sweep():
+    path = FOLDER / "sweep.txt"
+    try:
+        lines = path.read_text().split("\n")
+        rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
+        high = float((FOLDER / "high.txt").read_text().split()[0])
+    except (OSError, ValueError, IndexError) as error:
+        raise measure.MeasureError(f"vc_sweep: unreadable result ({error})") from None
+    if rows.ndim != 2 or rows.shape[0] < 5 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path}: expected five or more rows of two numbers")
+    volume, gain = rows.T
+    if np.any(np.diff(volume) <= 0):
+        raise measure.MeasureError(f"{path}: volume must rise")
+    line = np.polyval(np.polyfit(volume, gain, 1), volume)
+    return {"span_db": gain[-1] - gain[0],
+            "law_dev_db": float(np.max(np.abs(gain - line))),
+            "gain_max_db": gain[-1],
+            "gain_min_db": gain[0],
+            "droop_8k_db": gain[-1] - high}
+
+
+def loop_gain(name):
+    voltage = measure.read_table(FOLDER / f"{name}_voltage.dat", ["frequency", "tv_re", "tv_im"])
+    current = measure.read_table(FOLDER / f"{name}_current.dat", ["frequency", "ti_re", "ti_im"])
+    if not np.allclose(voltage["frequency"], current["frequency"]):
+        raise measure.MeasureError(f"{name}: the two injections have different frequencies")
+    gain = measure.middlebrook(voltage["tv_re"] + 1j * voltage["tv_im"], current["ti_re"] + 1j * current["ti_im"])
+    return measure.phase_margin(voltage["frequency"], gain)
+
+
+def loop():
+    figures = {}
+    for name in ("dm", "cm", "va"):
+        crossing, margin = loop_gain(name)
+        figures[f"pm_{name}_deg"] = margin
+        figures[f"ugf_{name}_mhz"] = crossing / 1e6
+    return figures
+
+
+BENCHES = {"noise": noise, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep, "loop": loop}
+
+
+def main():
+    if len(sys.argv) != 2 or sys.argv[1] not in BENCHES:
+        sys.exit(f"usage: post.py {{{','.join(BENCHES)}}}")
+    try:
+        figures = BENCHES[sys.argv[1]]()
+    except measure.MeasureError as error:
+        sys.exit(f"{sys.argv[1]}: {error}")
+    for name, value in figures.items():
+        if not math.isfinite(value):
+            sys.exit(f"{sys.argv[1]}: {name} is not finite")
+        print(f"{name} = {value:.5g}")
+
+
+if __name__ == "__main__":
+    main()

@@ -1,0 +1,23 @@
+anolevel THD at mid volume, 0.66 Vpp differential output
+.param volume=0 knee=0.40
+vsig sig 0 dc 0 sin(0 10m 1k) ac 1
+vpd pd 0 0
+.include $ROOT/benches/microphone.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let knee_level = v(vth) - v(xdut.vcm)
+echo "$&knee_level" > knee.txt
+ac lin 1 1k 1k
+let gain = abs(v(outp) - v(outn))
+let drive = 0.33 / gain
+alter @vsig[sin] = [ 0 $&drive 1k ]
+save outp outn sig
+tran 2u 9m 0 2u
+let vod = v(outp) - v(outn)
+wrdata thd.dat vod v(sig)
+.endc
+.end

@@ -1,0 +1,19 @@
+anolevel gain on a 1 kHz tone at mid volume, 10 dB below the knee
+.param volume=0 knee=0.28
+vsig sig 0 dc 0 sin(0 18m 1k)
+vpd pd 0 0
+.include $ROOT/benches/microphone.inc
+
+.control
+set num_threads=1
+set wr_singlescale
+set wr_vecnames
+op
+let knee_level = v(vth) - v(xdut.vcm)
+echo "$&knee_level" > knee.txt
+save outp outn sig
+tran 2u 8m 0 2u
+let vod = v(outp) - v(outn)
+wrdata tone.dat vod v(sig)
+.endc
+.end

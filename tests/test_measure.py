@@ -1,0 +1,186 @@
+import math
+
+import numpy as np
+import pytest
+
+from anolevel import measure
+
+
+def sine(frequency=1e3, amplitude=0.3, cycles=6, points=400, phase=0.3):
+    time = np.linspace(0, cycles / frequency, cycles * points + 1)
+    return time, amplitude * np.sin(2 * np.pi * frequency * time + phase)
+
+
+# SPECTRUM
+
+def test_harmonics_give_amplitudes():
+    time, wave = sine()
+    wave = wave + 0.003 * np.sin(2 * np.pi * 3e3 * time)
+    levels = measure.harmonics(time, wave, 1e3, cycles=4)
+    assert levels[0] == pytest.approx(0.3, rel=1e-3)
+    assert levels[2] == pytest.approx(0.003, rel=1e-2)
+    assert levels[1] < 1e-5
+
+
+def test_thd_of_known_mixture():
+    time, wave = sine()
+    wave = wave + 0.3e-3 * np.sin(2 * np.pi * 2e3 * time) + 0.4e-3 * np.sin(2 * np.pi * 5e3 * time)
+    assert measure.thd_db(time, wave, 1e3, cycles=4) == pytest.approx(20 * math.log10(0.5e-3 / 0.3), abs=0.05)
+
+
+def test_thd_of_clean_sine_is_low():
+    time, wave = sine()
+    assert measure.thd_db(time, wave, 1e3, cycles=4) < -80
+
+
+def test_short_record_fails():
+    time, wave = sine(cycles=2)
+    with pytest.raises(measure.MeasureError):
+        measure.thd_db(time, wave, 1e3, cycles=4)
+
+
+def test_garbled_record_fails():
+    time, wave = sine()
+    wave[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time, wave, 1e3, cycles=4)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonics(time[::-1], wave, 1e3, cycles=4)
+
+
+# PEAKS AND SETTLING
+
+def test_peaks_find_both_signs_and_height():
+    time, wave = sine(amplitude=0.25, points=40, phase=0.0)
+    times, values = measure.peaks(time, wave)
+    assert len(times) == 12
+    assert np.allclose(values, 0.25, rtol=2e-3)
+    assert times[0] == pytest.approx(0.25e-3, abs=2e-6)
+    assert times[1] == pytest.approx(0.75e-3, abs=2e-6)
+
+
+def test_peaks_follow_a_growing_envelope():
+    time = np.linspace(0, 10e-3, 4001)
+    wave = (1 - np.exp(-time / 2e-3)) * np.sin(2 * np.pi * 1e3 * time)
+    times, values = measure.peaks(time, wave)
+    assert np.all(np.diff(values) > 0)
+
+
+def test_settle_time_after_step():
+    times = np.arange(1, 41) * 0.5e-3
+    values = np.where(times < 5e-3, 0.2, 0.3 * (1 + 0.5 * np.exp(-(times - 5e-3) / 2e-3)))
+    settle = measure.settle_time(times, values, 5e-3, 0.5)
+    expected = 2e-3 * math.log(0.5 / (10 ** (0.5 / 20) - 1))
+    assert settle == pytest.approx(expected, abs=0.6e-3)
+
+
+def test_settle_time_takes_the_last_excursion():
+    times = np.arange(1, 21) * 1e-3
+    early = np.array([1.0] * 3 + [1.3] + [1.0] * 8 + [1.2] + [1.0] * 7)
+    late = np.array([1.0] * 3 + [1.2] + [1.0] * 16)
+    assert measure.settle_time(times, early, 0.0, 0.5) == pytest.approx(14e-3)
+    assert measure.settle_time(times, late, 0.0, 0.5) == pytest.approx(5e-3)
+
+
+def test_settle_time_fails_when_unsettled():
+    times = np.arange(1, 11) * 1e-3
+    values = np.linspace(1, 2, 10)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.0, 0.5)
+
+
+def test_worst_peak_error_picks_largest_either_side():
+    times = np.array([0.1, 0.2, 0.3, 0.4])
+    assert measure.worst_peak_error_db(times, [5.0, 0.9, 1.2, 1.0], 0.15, 1.0) == pytest.approx(20 * math.log10(1.2))
+    assert measure.worst_peak_error_db(times, [5.0, 1.2, 0.8, 1.0], 0.15, 1.0) == pytest.approx(-20 * math.log10(0.8))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_peak_error_db(times, [1, 1, 1, 1], 0.5, 1.0)
+
+
+# KNEE
+
+def test_knee_of_a_soft_limiter():
+    knee = 0.02
+
+    def compression(amplitude):
+        return 0.0 if amplitude < knee else 20 * math.log10(amplitude / knee) * 0.8
+
+    found = measure.find_knee(compression, 1e-3, 1.0, target_db=1.0, steps=20)
+    assert found == pytest.approx(knee * 10 ** (1.0 / 0.8 / 20), rel=1e-3)
+
+
+def test_knee_not_bracketed_fails():
+    with pytest.raises(measure.MeasureError):
+        measure.find_knee(lambda amplitude: 0.0, 1e-3, 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.find_knee(lambda amplitude: 3.0, 1e-3, 1.0)
+
+
+# NOISE
+
+def test_white_noise_integrates_to_root_bandwidth():
+    frequency = np.logspace(1, 5, 200)
+    density = np.full_like(frequency, 50e-9)
+    assert measure.integrated_noise(frequency, density, 100, 8e3) == pytest.approx(50e-9 * math.sqrt(7900), rel=1e-3)
+
+
+def test_flicker_noise_integrates_to_log_ratio():
+    frequency = np.logspace(1, 5, 200)
+    density = 1e-6 / np.sqrt(frequency)
+    assert measure.integrated_noise(frequency, density, 100, 8e3) == pytest.approx(1e-6 * math.sqrt(math.log(80)), rel=1e-3)
+
+
+def test_noise_band_outside_record_fails():
+    frequency = np.logspace(3, 5, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(frequency, np.ones(50), 100, 8e3)
+    with pytest.raises(measure.MeasureError):
+        measure.integrated_noise(frequency[::-1], np.ones(50), 2e3, 8e3)
+
+
+# LOOP
+
+def test_middlebrook_recovers_a_loaded_loop():
+    gain, source, load = -50.0, 2e3, 10e3
+    tv = -gain + source / load
+    ti = load * (1 - gain) / source
+    assert measure.middlebrook(tv, ti) == pytest.approx(-gain * load / (load + source))
+
+
+def test_phase_margin_of_two_pole_loop():
+    frequency = np.logspace(0, 8, 2000)
+    s = 2j * np.pi * frequency
+    loop = 1e4 / ((1 + s / (2 * np.pi * 100)) * (1 + s / (2 * np.pi * 1e6)))
+    crossing, margin = measure.phase_margin(frequency, loop)
+    expected_crossing = 7.86e5
+    assert crossing == pytest.approx(expected_crossing, rel=0.02)
+    assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(crossing / 1e6)), abs=0.3)
+
+
+def test_phase_margin_rejects_positive_feedback_and_missing_crossing():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, -10 / (1 + 1j * frequency / 10))
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, np.full(50, 10 + 0j))
+
+
+# READING
+
+def test_read_table(tmp_path):
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(out)\n 0 1\n 1 2\n 2 3\n")
+    table = measure.read_table(path, ["time", "v(out)"])
+    assert list(table["v(out)"]) == [1, 2, 3]
+
+
+def test_read_table_fails_on_missing_or_garbled(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(tmp_path / "none.dat", ["time"])
+    path = tmp_path / "wave.dat"
+    path.write_text(" time v(out)\n 0 1\n 1 x\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "v(out)"])
+    path.write_text(" time v(out)\n 0 1\n 1 2\n")
+    with pytest.raises(measure.MeasureError):
+        measure.read_table(path, ["time", "v(in)"])
