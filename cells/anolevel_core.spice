@@ -1,10 +1,8 @@
 .subckt anolevel_core VDD VSS INP INN OUTP OUTN V1 V2 VA VBP VCMFB O1P O1N
 
 * INPUT QUAD MRC1
-* K1/K2 is 6.9 by geometry rather than 6.3. The quad input conductance against the 1 kohm
-* microphone source costs about 0.6 dB of gain, which the wider MRC1 restores.
 XMRC1_DUMMY_LEFT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_P1 INP VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; three fingers, about 33 kohm a side at maximum gain
+XMRC1_FIXED_P1 INP VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; three fingers per device, 35 kohm a side at maximum gain
 XMRC1_CROSS_N1 INN V1 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XMRC1_CROSS_P1 INP V1 SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
 XMRC1_FIXED_N1 INN VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
@@ -20,7 +18,7 @@ XMRC1_DUMMY_RIGHT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.
 
 * FEEDBACK QUAD MRC2
 XMRC2_DUMMY_LEFT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_FIXED_P1 OUTP VA MRC2_FIXED_P_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series for the small K2
+XMRC2_FIXED_P1 OUTP VA MRC2_FIXED_P_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, K2 = K1 / 6.3
 XMRC2_FIXED_P2 MRC2_FIXED_P_MIDDLE VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRC2_CROSS_P1 OUTP V2 MRC2_CROSS_P_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMRC2_CROSS_P2 MRC2_CROSS_P_MIDDLE V2 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -51,7 +49,7 @@ XPAIR_N8 O1N SUMN TAIL TAIL sky130_fd_pr__pfet_01v8 w=450 l=1 ad=130.5 as=130.5 
 XPAIR_DUMMY_RIGHT TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=450 l=1 ad=130.5 as=130.5 pd=900.6 ps=900.6
 
 * TAIL
-XTAIL_1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 22 units of 1 uA
+XTAIL_1 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 20 units of 1 uA
 XTAIL_2 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_3 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_4 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -71,50 +69,46 @@ XTAIL_17 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.5
 XTAIL_18 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_19 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XTAIL_20 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL_21 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XTAIL_22 TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * LOADS
-XLOAD_P1 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P2 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P3 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P4 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P5 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P6 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P7 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P8 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_P9 O1P BIAS LOAD_SOURCE_P VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_TRIM_P1 O1P VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide enough to overpower the pair at start-up
-XLOAD_TRIM_P2 O1P VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLOAD_N1 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N2 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N3 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N4 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N5 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N6 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N7 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N8 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_N9 O1N BIAS LOAD_SOURCE_N VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XLOAD_TRIM_N1 O1N VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XLOAD_TRIM_N2 O1N VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XDEGENERATION_P LOAD_SOURCE_P VSS VSS sky130_fd_pr__res_high_po w=2 l=154 ; cuts load 1/f, wide for matching
-XDEGENERATION_N LOAD_SOURCE_N VSS VSS sky130_fd_pr__res_high_po w=2 l=154
+XLOAD_TRIM_P1 O1P VCMFB DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; common mode trim
+XLOAD_P1 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P2 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P3 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P4 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P5 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P6 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P7 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P8 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_P9 O1P BIAS DEGEN_P VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_TRIM_N1 O1N VCMFB DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N1 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N2 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N3 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N4 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N5 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N6 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N7 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N8 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XLOAD_N9 O1N BIAS DEGEN_N VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XDEGEN_P DEGEN_P VSS VSS sky130_fd_pr__res_high_po w=2 l=154 ; degeneration cuts load 1/f, wide for matching
+XDEGEN_N DEGEN_N VSS VSS sky130_fd_pr__res_high_po w=2 l=154
 
 * LOAD BIAS
-* The fixed loads mirror two extra fingers on the pair tail, so they always carry 90 % of the pair
-* current. A bias taken straight from VBP lets a starved tail latch the outputs high, and the
-* wide trim loads pull O1P and O1N down when the replica starves with the outputs low.
-XREPLICA_P BIAS SUMP TAIL TAIL sky130_fd_pr__pfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.6 ps=720.6 ; same current density as the pair
-XREPLICA_N BIAS SUMN TAIL TAIL sky130_fd_pr__pfet_01v8 w=360 l=1 ad=104.4 as=104.4 pd=720.6 ps=720.6
-XBIAS_DIODE_1 BIAS BIAS BIAS_SOURCE VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBIAS_DIODE_2 BIAS BIAS BIAS_SOURCE VSS sky130_fd_pr__nfet_01v8 w=4 l=20 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XBIAS_DEGENERATION BIAS_SOURCE VSS VSS sky130_fd_pr__res_high_po w=1 l=360 ; about 4.7 load resistors, the diode carries 2 of 9 units
+XREPLICA_TAIL_1 REPLICA_TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 units of 1 uA
+XREPLICA_TAIL_2 REPLICA_TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XREPLICA_P BIAS SUMP REPLICA_TAIL REPLICA_TAIL sky130_fd_pr__pfet_01v8 w=225 l=1 ad=65.25 as=65.25 pd=450.6 ps=450.6 ; follows the pair current
+XREPLICA_N BIAS SUMN REPLICA_TAIL REPLICA_TAIL sky130_fd_pr__pfet_01v8 w=225 l=1 ad=65.25 as=65.25 pd=450.6 ps=450.6
+XBIAS_DIODE_1 BIAS BIAS BIAS_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XBIAS_DIODE_2 BIAS BIAS BIAS_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XBIAS_DEGEN BIAS_DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=387 ; same drop as the load degeneration
 
 * WIRE LOADS (estimated)
 CWIRE_SUMP SUMP VSS 15f
 CWIRE_SUMN SUMN VSS 15f
 CWIRE_TAIL TAIL VSS 10f
 CWIRE_BIAS BIAS VSS 5f
+CWIRE_REPLICA REPLICA_TAIL VSS 5f
 CWIRE_O1P O1P VSS 10f
 CWIRE_O1N O1N VSS 10f
 .ends anolevel_core

@@ -49,10 +49,10 @@ XCMFB_TAIL_1 CMFB_TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.
 XCMFB_TAIL_2 CMFB_TAIL VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XCMFB_SENSE VCMFB SENSE CMFB_TAIL CMFB_TAIL sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
 XCMFB_REFERENCE CMFB_RETURN VCM CMFB_TAIL CMFB_TAIL sky130_fd_pr__pfet_01v8 w=40 l=1 ad=11.6 as=11.6 pd=80.58 ps=80.58
-XCMFB_DIODE_1 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; replica of the trim loads
-XCMFB_DIODE_2 VCMFB VCMFB VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCMFB_RETURN_1 CMFB_RETURN CMFB_RETURN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
-XCMFB_RETURN_2 CMFB_RETURN CMFB_RETURN VSS VSS sky130_fd_pr__nfet_01v8 w=20 l=20 ad=5.8 as=5.8 pd=40.58 ps=40.58
+XCMFB_DIODE VCMFB VCMFB CMFB_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58 ; replica of one load unit
+XCMFB_DEGEN CMFB_DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=774
+XCMFB_RETURN CMFB_RETURN CMFB_RETURN CMFB_RETURN_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
+XCMFB_RETURN_DEGEN CMFB_RETURN_DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=774
 
 * WIRE LOADS (estimated)
 CWIRE_OUTP OUTP VSS 20f
