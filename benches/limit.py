@@ -7,7 +7,9 @@ import sys
 
 import numpy as np
 
-from anolevel import measure
+# The measurement package sits beside the benches; no install is needed.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from anolevel import measure  # noqa: E402
 
 ROOT = pathlib.Path(__file__).resolve().parent.parent
 KNEE = 0.25                      # knee peak per side above VCM, set through VTH

@@ -6,7 +6,9 @@ import sys
 
 import numpy as np
 
-from anolevel import measure
+# The measurement package sits beside the benches; no install is needed.
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+from anolevel import measure  # noqa: E402
 
 FOLDER = pathlib.Path(os.environ.get("SIGNOFF_DIR", "."))
 
