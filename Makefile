@@ -3,7 +3,7 @@ BENCHES := tone noise thd vc_sweep limit offset wakeup power pd loop core leakag
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: sim sim-runs test pytest signoff gmid plots clean FORCE
+.PHONY: sim sim-runs test pytest signoff gmid clean FORCE
 
 sim:
 	$(MAKE) --no-print-directory -j$(JOBS) sim-runs
@@ -28,9 +28,6 @@ signoff:
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py --pdk-root $(PDK_ROOT) --out gmid
-
-plots:
-	$(PYTHON) tools/plots.py
 
 clean:
 	rm -rf build

@@ -40,3 +40,48 @@ Benches
 - The tone and wakeup benches first ran 8.9 dB under the knee at tt, because the gain came out near 16.9 dB
   and the internal VCM is not 0.45 V at every corner. The tone is now 18 mV and VTH sits 0.28 V above 0.45 V,
   and each bench prints the margin it used.
+
+Core and output stage
+---------------------
+
+- The first closed-loop bandwidth was too low at maximum gain, because the quads' total conductance cuts the
+  feedback factor. The OTA's GBW was raised with the tail current (20 uA) and a 12 pF Miller capacitor.
+- The first-stage loads gave most of the 1/f noise. They are now long nfet_01v8 devices with source
+  degeneration in res_high_po.
+- The outputs latched high or low on start-up when the load bias came straight from VBP and the tail
+  starved. The loads are biased from a replica of the pair, with a trim device driven by the common-mode
+  amplifier. A later revision with the replica on the pair's own tail also held at every corner, but gave
+  2.91 mV offset sigma at minimum volume against 2.54 mV, and 2.43 dB of knee error at ss_cold against 2.12 dB
+  (whole signoff runs of both revisions), so it was not taken.
+- The gain came out 0.6 dB low because the quad's input conductance loads the 1 kOhm microphone source.
+  MRC1 was widened so that K1/K2 is 6.9 rather than 6.3.
+- An early draft left a common-mode offset on the outputs. The reference branch of the common-mode amplifier
+  now carries the same diode load as its output branch, so that the two branches match.
+
+THD at 0.6 Vpp (row missed)
+---------------------------
+
+The thd row asks for -55 dB at mid volume, and the bench drives 0.66 Vpp differential out. The distortion is mostly third harmonic, and it
+comes from MRC2, whose lvt devices see about 0.17 V per side. In a bench of the quad alone, HD3 falls as the
+gate rail VA rises (-30 dB at VA = 1.20 V, -42 dB at 1.35 V, -49 dB at 1.55 V, -51 dB at 1.75 V). The channel
+length has little effect. VA is set by the replica device in anolevel_bias, so each attempt lengthened the
+replica to raise VA. Every figure below is the thd bench alone (`signoff sim signoff/preamp.toml thd`).
+
+- First cut, replica L=6: -44.1 dB at tt, -45.6 dB at ss_cold, -45.7 dB at ff_hot (whole signoff run).
+- Attempt 1, replica L=9: -48.7 dB at tt and -48.9 dB at ss_cold.
+- Attempt 2, replica L=14: -52.0 dB at tt and -51.6 dB at ss_cold.
+- Attempt 3, replica L=20: -55.0 dB at tt. At ss_cold the thd run did not finish within 30 minutes. VA then
+  sits close to VDD, and the VA buffer has almost no headroom left (0.21 V at L=6 already), so we take this
+  point as beyond the rail's reach. No lvt model covers L=28.
+
+None of the three holds at every corner with headroom left on VA, so the first cut stays and the row stays
+pending. A lower output common mode helped in a block bench (-46 dB with VCM at 0.424 V). The cures left are
+a lower swing per quad device (longer MRC2 stacks with a higher VA buffer supply margin) or a linearised
+quad, which belong to the drawn core.
+
+Peak detector leakage (row missed)
+----------------------------------
+
+The env_leakage row (at most 3.5 pA, a tenth of I_REL) reads 4.78 pA at ff_hot. The stacked discharge switch
+is no longer the main path. The junctions of the envelope followers, the bleed stack and the switch on ENV add
+up to the rest. Smaller drain areas on ENV are the next step, and they come with the drawn layout.
