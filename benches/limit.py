@@ -8,10 +8,10 @@ import sys
 import numpy as np
 
 # The measurement package sits beside the benches; no install is needed.
-sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
 from anolevel import measure  # noqa: E402
 
-ROOT = pathlib.Path(__file__).resolve().parent.parent
 KNEE = 0.25                      # knee peak per side above VCM, set through VTH
 VOLUME = 0.3                     # VC above VDD/2: maximum volume
 STEP = 10 ** (12 / 20)

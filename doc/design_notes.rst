@@ -40,6 +40,9 @@ Benches
 - The tone and wakeup benches first ran 8.9 dB under the knee at tt, because the gain came out near 16.9 dB
   and the internal VCM is not 0.45 V at every corner. The tone is now 18 mV and VTH sits 0.28 V above 0.45 V,
   and each bench prints the margin it used.
+- The post scripts failed with ModuleNotFoundError in a copy of the tree that had no editable install, because
+  they imported the measurement package from the environment. They now put the project's root on the path
+  themselves.
 
 Core and output stage
 ---------------------
