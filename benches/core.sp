@@ -1,13 +1,13 @@
 anolevel quad excess factors and noise gain at maximum and mid volume
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
-vvc vc 0 {vdd / 2 + 0.3}
+vvc vc 0 {vdd * (0.5 + 1 / 6)}
 vpd pd 0 0
 ve e 0 0
 
 * BIAS AND GAIN CONTROL
-xbias vdd 0 ibias pd inp inn vcm va va vmid vbp vbn pdb anolevel_bias
-xgain vdd 0 vc vmid e va v1 v2 vbn anolevel_gain_control
+xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
+xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
 
 * QUAD TERMINALS HELD AT THE COMMON MODE
 vinp inp 0 dc 0.45 ac 0
@@ -16,7 +16,7 @@ voutp outp 0 dc 0.45 ac 0
 voutn outn 0 dc 0.45 ac 0
 vsump xcore.sump 0 dc 0.45
 vsumn xcore.sumn 0 dc 0.45
-xcore vdd 0 inp inn outp outn v1 v2 va vbp vcmfb o1p o1n anolevel_core
+xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
 vcmfb vcmfb 0 0.6
 
 .control
@@ -25,7 +25,7 @@ op
 let supply = v(vdd)
 setplot const
 let half = op1.supply / 2
-let maximum = half + 0.3
+let maximum = op1.supply * (0.5 + 1 / 6)
 alter vvc dc = $&maximum
 alter @vinp[acmag] = 1
 ac lin 1 1k 1k

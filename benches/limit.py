@@ -13,7 +13,7 @@ sys.path.insert(0, str(ROOT))
 from anolevel import measure  # noqa: E402
 
 KNEE = 0.25                      # knee peak per side above VCM, set through VTH
-VOLUME = 0.3                     # VC above VDD/2: maximum volume
+VOLUME = 1                       # VC = VDD (1/2 + VOLUME/6): maximum volume
 STEP = 10 ** (12 / 20)
 SETTLE_RECORD = 20e-3            # each knee-search run
 STEP_AT = 20e-3

@@ -1,8 +1,8 @@
-anolevel loop gains at minimum volume: differential, common mode and VA rail
-.param volume=-0.3 knee=0.25
+anolevel loop gains at minimum volume: differential and common mode
+.param volume=-1 knee=0.25
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
-vvc vc 0 {vdd / 2 + volume}
+vvc vc 0 {vdd * (0.5 + volume / 6)}
 vvth vth 0 {0.45 + knee}
 vpd pd 0 0
 
@@ -15,12 +15,12 @@ rsn mn cn 1k
 ccp cp inp 1u
 ccn cn inn 1u
 
-* AMPLIFIER, OPENED AT O1P/O1N AND VA/VAS
-xbias vdd 0 ibias pd inp inn vcm va vas vmid vbp vbn pdb anolevel_bias
-xcore vdd 0 inp inn outp outn v1 v2 va vbp vcmfb o1p o1n anolevel_core
+* AMPLIFIER, OPENED AT O1P/O1N
+xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
+xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
 xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb anolevel_output_stage
-xgain vdd 0 vc vmid e va v1 v2 vbn anolevel_gain_control
-xpeak vdd 0 outp outn vth vmid e pd pdb vbp vbn anolevel_peak_detector
+xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
+xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn anolevel_peak_detector
 clp outp 0 5p
 cln outn 0 5p
 
@@ -29,8 +29,6 @@ vinjp o1p_stage o1p dc 0 ac 0
 vinjn o1n_stage o1n dc 0 ac 0
 iinjp 0 o1p_stage dc 0 ac 0
 iinjn 0 o1n_stage dc 0 ac 0
-vinja vas va dc 0 ac 0
-iinja 0 vas dc 0 ac 0
 
 .control
 set num_threads=1
@@ -78,22 +76,5 @@ let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata cm_current.dat ti_re ti_im
 
-* VA rail
-alter @iinjp[acmag] = 0
-alter @iinjn[acmag] = 0
-alter @vinja[acmag] = 1
-ac dec 20 10 100meg
-let tv = -v(va) / v(vas)
-let tv_re = real(tv)
-let tv_im = imag(tv)
-wrdata va_voltage.dat tv_re tv_im
-alter @vinja[acmag] = 0
-alter @iinja[acmag] = 1
-ac dec 20 10 100meg
-let current = -i(vinja)
-let ti = -current / (current + 1)
-let ti_re = real(ti)
-let ti_im = imag(ti)
-wrdata va_current.dat ti_re ti_im
 .endc
 .end

@@ -1,7 +1,7 @@
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
-vvc vc 0 {vdd / 2 + volume}
+vvc vc 0 {vdd * (0.5 + volume / 6)}
 vvth vth 0 {0.45 + knee}
 
 * MICROPHONE

@@ -1,5 +1,5 @@
 anolevel input-referred noise at maximum volume
-.param volume=0.3 knee=0.25
+.param volume=1 knee=0.25
 vsig sig 0 dc 0 ac 1
 vpd pd 0 0
 .include $ROOT/benches/microphone.inc

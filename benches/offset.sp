@@ -24,10 +24,10 @@ op
 let supply = v(vdd)
 setplot const
 let half = op1.supply / 2
-let volumes = (vector(3) - 1) * 0.3
+let volumes = vector(3) - 1
 let index = 0
 while index < 3
-  let level = half + volumes[index]
+  let level = half * (1 + volumes[index] / 3)
   alter vvc dc = $&level
   dc vdiff -1m 1m 1m
   let output = v(outp) - v(outn)

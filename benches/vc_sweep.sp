@@ -10,12 +10,12 @@ op
 let supply = v(vdd)
 setplot const
 let half = op1.supply / 2
-let volumes = (vector(13) - 6) * 0.05
+let volumes = (vector(13) - 6) / 6
 let index = 0
-echo "volume_v gain_db" > sweep.txt
+echo "volume gain_db" > sweep.txt
 while index < 13
   let volume = volumes[index]
-  let level = half + volume
+  let level = half * (1 + volume / 3)
   alter vvc dc = $&level
   ac lin 1 1k 1k
   let gain = db(v(outp) - v(outn))

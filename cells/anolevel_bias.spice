@@ -1,4 +1,4 @@
-.subckt anolevel_bias VDD VSS IBIAS PD INP INN VCM VA VAS VMID VBP VBN PDB
+.subckt anolevel_bias VDD VSS IBIAS PD INP INN VCM VMID VBP VBN PDB
 
 * REFERENCE FROM IBIAS
 Xreplica IBIAS IBIAS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overdrive near 0.35 V, VAREF at the pin
@@ -50,24 +50,6 @@ Xvbp_diode VBP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.
 Xvbp_sink VBP VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvbp_off VBP PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
-* VA BUFFER
-Xinput_ref fold IBIAS tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 0.5 uA
-Xinput_sense VDD VAS tail VSS sky130_fd_pr__nfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xtail tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xfold_source fold copy_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xcascode out_gate VSS fold VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; gate at VSS sets the fold node one Vsg up, triode at ff is harmless
-Xgate_sink out_gate VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgate_diode out_gate out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout1 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion, VDD - VA near 0.2 V at ss
-Xout2 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout3 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout4 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout5 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout6 VA out_gate VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-Xout_sink VA VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xgate_off out_gate PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xva_off VA PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
 * VMID DIVIDER
 Xmid_switch mid_top PD VDD VDD sky130_fd_pr__pfet_01v8 w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58 ; a few kohm at ss, VMID error under 0.5 %
 Xmid_upper1 mid_top upper1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -92,7 +74,6 @@ Xkeep_n INN PD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 * WIRE LOADS (estimated)
 Cwire_vbp VBP VDD 20f
 Cwire_vbn VBN VSS 20f
-Cwire_va VA VSS 20f
 Cwire_vcm VCM VSS 10f
 Cwire_vmid VMID VSS 10f
 Cwire_pdb PDB VSS 10f

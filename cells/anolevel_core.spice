@@ -1,32 +1,53 @@
-.subckt anolevel_core VDD VSS INP INN OUTP OUTN V1 V2 VA VBP VCMFB O1P O1N
+.subckt anolevel_core VDD VSS INP INN OUTP OUTN V1 V2 VCM VBP VCMFB O1P O1N
 
 * INPUT QUAD MRC1
-XMRC1_DUMMY_LEFT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_P1 INP VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18 ; three fingers per device, 35 kohm a side at maximum gain
-XMRC1_CROSS_N1 INN V1 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_CROSS_P1 INP V1 SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_N1 INN VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_P2 INP VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_CROSS_N2 INN V1 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_CROSS_P2 INP V1 SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_N2 INN VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_P3 INP VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_CROSS_N3 INN V1 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_CROSS_P3 INP V1 SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_FIXED_N3 INN VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
-XMRC1_DUMMY_RIGHT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2.3 l=12.3 ad=0.667 as=0.667 pd=5.18 ps=5.18
+XMRC1_DUMMY_LEFT VCM VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_FIXED_P1 INP VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08 ; two units a position, K1 = 7.3 K2
+XMRC1_CROSS_N1 INN V1 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_CROSS_P1 INP V1 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_FIXED_N1 INN VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_FIXED_P2 INP VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_CROSS_N2 INN V1 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_CROSS_P2 INP V1 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_FIXED_N2 INN VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
+XMRC1_DUMMY_RIGHT VCM VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1.25 l=12 ad=0.3625 as=0.3625 pd=3.08 ps=3.08
 
 * FEEDBACK QUAD MRC2
-XMRC2_DUMMY_LEFT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_FIXED_P1 OUTP VA MRC2_FIXED_P_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; two in series, K2 = K1 / 6.3
-XMRC2_FIXED_P2 MRC2_FIXED_P_MIDDLE VA SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_CROSS_P1 OUTP V2 MRC2_CROSS_P_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_CROSS_P2 MRC2_CROSS_P_MIDDLE V2 SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_CROSS_N1 OUTN V2 MRC2_CROSS_N_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_CROSS_N2 MRC2_CROSS_N_MIDDLE V2 SUMN VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_FIXED_N1 OUTN VA MRC2_FIXED_N_MIDDLE VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_FIXED_N2 MRC2_FIXED_N_MIDDLE VA SUMP VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMRC2_DUMMY_RIGHT VSS VSS VSS VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=12.3 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* Each device is eight series segments, so each segment sees an eighth of the swing.
+XMRC2_DUMMY_LEFT VCM VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P1 OUTP VDD MRC2_FIXED_P_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P2 MRC2_FIXED_P_1 VDD MRC2_FIXED_P_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P3 MRC2_FIXED_P_2 VDD MRC2_FIXED_P_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P4 MRC2_FIXED_P_3 VDD MRC2_FIXED_P_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P5 MRC2_FIXED_P_4 VDD MRC2_FIXED_P_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P6 MRC2_FIXED_P_5 VDD MRC2_FIXED_P_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P7 MRC2_FIXED_P_6 VDD MRC2_FIXED_P_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_P8 MRC2_FIXED_P_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P1 OUTP V2 MRC2_CROSS_P_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P2 MRC2_CROSS_P_1 V2 MRC2_CROSS_P_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P3 MRC2_CROSS_P_2 V2 MRC2_CROSS_P_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P4 MRC2_CROSS_P_3 V2 MRC2_CROSS_P_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P5 MRC2_CROSS_P_4 V2 MRC2_CROSS_P_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P6 MRC2_CROSS_P_5 V2 MRC2_CROSS_P_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P7 MRC2_CROSS_P_6 V2 MRC2_CROSS_P_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_P8 MRC2_CROSS_P_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N1 OUTN V2 MRC2_CROSS_N_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N2 MRC2_CROSS_N_1 V2 MRC2_CROSS_N_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N3 MRC2_CROSS_N_2 V2 MRC2_CROSS_N_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N4 MRC2_CROSS_N_3 V2 MRC2_CROSS_N_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N5 MRC2_CROSS_N_4 V2 MRC2_CROSS_N_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N6 MRC2_CROSS_N_5 V2 MRC2_CROSS_N_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N7 MRC2_CROSS_N_6 V2 MRC2_CROSS_N_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_CROSS_N8 MRC2_CROSS_N_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N1 OUTN VDD MRC2_FIXED_N_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N2 MRC2_FIXED_N_1 VDD MRC2_FIXED_N_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N3 MRC2_FIXED_N_2 VDD MRC2_FIXED_N_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N4 MRC2_FIXED_N_3 VDD MRC2_FIXED_N_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N5 MRC2_FIXED_N_4 VDD MRC2_FIXED_N_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N6 MRC2_FIXED_N_5 VDD MRC2_FIXED_N_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N7 MRC2_FIXED_N_6 VDD MRC2_FIXED_N_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_FIXED_N8 MRC2_FIXED_N_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRC2_DUMMY_RIGHT VCM VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * INPUT PAIR
 XPAIR_DUMMY_LEFT TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=450 l=1 ad=130.5 as=130.5 pd=900.6 ps=900.6

@@ -1,4 +1,4 @@
-.subckt anolevel_gain_control VDD VSS VC VMID E VA V1 V2 VBN
+.subckt anolevel_gain_control VDD VSS VC VMID E VCM V1 V2 VBN PD PDB
 
 * CONTROL DIVIDER
 * The divider is built from the load resistor unit. Three of fourteen units to VMID
@@ -19,8 +19,8 @@ Xbottom2 divider11 divider12 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xbottom3 divider12 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 
 * LOAD RESISTORS
-Xload_a VA V1 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
-Xload_b VA V2 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
+Xload_a VDD V1 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
+Xload_b VDD V2 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 
 * INPUT PAIR
 Xpair_a V1 control_scaled tail VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; gm/ID 25 at 1 uA, large area for offset
@@ -30,6 +30,8 @@ Xpair_e V2 E tail VSS sky130_fd_pr__nfet_01v8 w=60 l=2 ad=17.4 as=17.4 pd=120.58
 * TAIL
 Xtail1 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xtail2 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail3 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xtail4 tail VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * WIRE LOADS (estimated)
 Cwire_control control_scaled VSS 5f

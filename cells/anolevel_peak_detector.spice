@@ -1,4 +1,4 @@
-.subckt anolevel_peak_detector VDD VSS OUTP OUTN VTH VMID E PD PDB VBP VBN
+.subckt anolevel_peak_detector VDD VSS OUTP OUTN VTH VMID E VCM PD PDB VBP VBN
 
 * ATTACK CURRENT FROM VBP
 * Ratios are made with series and parallel copies of the bias units, so every
