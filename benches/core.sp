@@ -6,8 +6,8 @@ vpd pd 0 0
 ve e 0 0
 
 * BIAS AND GAIN CONTROL
-xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
-xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
+xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb copy copy anolevel_bias
+xgain vdd 0 vc vmid e ibias v1 v2 vbn vbt vbt pd pdb anolevel_gain_control
 
 * QUAD TERMINALS HELD AT THE COMMON MODE
 vinp inp 0 dc 0.45 ac 0

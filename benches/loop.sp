@@ -1,4 +1,4 @@
-anolevel loop gains at minimum volume: differential and common mode
+anolevel loop gains at minimum volume: differential, common mode and bias loops
 .param volume=-1 knee=0.25
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
@@ -16,10 +16,10 @@ ccp cp inp 1u
 ccn cn inn 1u
 
 * AMPLIFIER, OPENED AT O1P/O1N
-xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
+xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb copy_drive copy_gate anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
 xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb anolevel_output_stage
-xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
+xgain vdd 0 vc vmid e ibias v1 v2 vbn tail_drive vbt pd pdb anolevel_gain_control
 xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn anolevel_peak_detector
 clp outp 0 5p
 cln outn 0 5p
@@ -29,6 +29,14 @@ vinjp o1p_stage o1p dc 0 ac 0
 vinjn o1n_stage o1n dc 0 ac 0
 iinjp 0 o1p_stage dc 0 ac 0
 iinjn 0 o1n_stage dc 0 ac 0
+
+* BIAS LOOP INJECTION
+* The overdrive loop opens between its amplifier and the tail gates, the copy loop
+* between the shift follower and the PMOS copy gates.
+vinjt vbt tail_drive dc 0 ac 0
+iinjt 0 vbt dc 0 ac 0
+vinjc copy_gate copy_drive dc 0 ac 0
+iinjc 0 copy_gate dc 0 ac 0
 
 .control
 set num_threads=1
@@ -75,6 +83,41 @@ let ti = -current / (current + 1)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata cm_current.dat ti_re ti_im
+
+* overdrive loop
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vinjt[acmag] = 1
+ac dec 20 1 100meg
+let tv = -v(tail_drive) / v(vbt)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata overdrive_voltage.dat tv_re tv_im
+alter @vinjt[acmag] = 0
+alter @iinjt[acmag] = 1
+ac dec 20 1 100meg
+let current = -i(vinjt)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata overdrive_current.dat ti_re ti_im
+
+* copy loop
+alter @iinjt[acmag] = 0
+alter @vinjc[acmag] = 1
+ac dec 20 1 100meg
+let tv = -v(copy_drive) / v(copy_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata copy_voltage.dat tv_re tv_im
+alter @vinjc[acmag] = 0
+alter @iinjc[acmag] = 1
+ac dec 20 1 100meg
+let current = -i(vinjc)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata copy_current.dat ti_re ti_im
 
 .endc
 .end

@@ -92,7 +92,7 @@ def loop_gain(name):
 
 def loop():
     figures = {}
-    for name in ("dm", "cm"):
+    for name in ("dm", "cm", "overdrive", "copy"):
         crossing, margin = loop_gain(name)
         figures[f"pm_{name}_deg"] = margin
         figures[f"ugf_{name}_mhz"] = crossing / 1e6

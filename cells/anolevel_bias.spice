@@ -1,7 +1,12 @@
-.subckt anolevel_bias VDD VSS IBIAS PD INP INN VCM VMID VBP VBN PDB
+.subckt anolevel_bias VDD VSS IBIAS PD INP INN VCM VMID VBP VBN PDB COPY_DRIVE COPY_GATE
 
 * REFERENCE FROM IBIAS
-Xreplica IBIAS IBIAS VCM VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; overdrive near 0.35 V, VAREF at the pin
+Xreference1 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six MRC2 segments, V_GS near the quads' threshold at 1 uA
+Xreference2 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference3 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference4 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference5 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference6 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcm1 VCM cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm2 cm1 cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm3 cm2 cm3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -13,9 +18,15 @@ Xcm8 cm7 cm8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm9 cm8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
 * CURRENT COPY
-* The PMOS gate is driven by a follower from the copy drain instead of a diode.
-* A plain PMOS diode (Vsg up to 1.33 V at ss) would push the lvt follower into triode.
-Xfollower copy_drain IBIAS copy_source VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=6 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* The follower matches the reference, so its source sits at VCM and the copy resistor
+* carries IBIAS. The PMOS gate is driven by a follower from the copy drain instead of a
+* diode, because a plain PMOS diode (V_SG up to 1.33 V at ss) would push the follower into triode.
+Xfollower1 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfollower2 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfollower3 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfollower4 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfollower5 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xfollower6 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xcopy1 copy_source copy1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy2 copy1 copy2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy3 copy2 copy3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -25,10 +36,10 @@ Xcopy6 copy5 copy6 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy7 copy6 copy7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy8 copy7 copy8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy9 copy8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
-Xcopy_source copy_drain copy_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xshift VDD copy_drain copy_gate VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcopy_source copy_drain COPY_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xshift VDD copy_drain COPY_DRIVE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 * A resistor load rather than a VBN mirror, so the copy loop starts by itself.
-Xshift_load1 copy_gate shift1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+Xshift_load1 COPY_DRIVE shift1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load2 shift1 shift2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load3 shift2 shift3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load4 shift3 shift4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -38,10 +49,10 @@ Xshift_load7 shift6 shift7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load8 shift7 shift_bottom VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_switch shift_bottom PDB VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 Xcopy_comp VDD copy_drain sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; dominant pole of the copy loop
-Xcopy_off copy_gate PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcopy_off COPY_GATE PDB VDD VDD sky130_fd_pr__pfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * VBN
-Xvbn_source VBN copy_gate VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xvbn_source VBN COPY_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xvbn_diode VBN VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xvbn_off VBN PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
