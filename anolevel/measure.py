@@ -1,4 +1,4 @@
-"""Measurements on ngspice results: spectra, peaks, settling, knee, noise and loop margin."""
+"""Measurements on ngspice results: spectra, peaks, settling, start-up, knee, noise and loop margin."""
 import math
 import pathlib
 
@@ -133,6 +133,47 @@ def worst_peak_error_db(peak_times, peak_values, start, final):
     if final <= 0 or np.any(chosen <= 0):
         raise MeasureError("amplitudes must be positive")
     return float(np.max(np.abs(20 * np.log10(chosen / final))))
+
+
+# START-UP
+
+def entry_time(time, value, final, tolerance, hold=0.0):
+    """Time from which a record stays within final +- tolerance to its end.
+
+    The entry is interpolated on the last crossing into the band. At least hold seconds of the record
+    must lie inside the band, so a record that ends while still moving fails.
+    """
+    time, value = _checked_record(time, value)
+    if not (math.isfinite(final) and math.isfinite(tolerance)) or tolerance <= 0:
+        raise MeasureError("final value and a positive tolerance are needed")
+    error = np.abs(value - final)
+    outside = np.flatnonzero(error > tolerance)
+    if outside.size == 0:
+        entered = time[0]
+    else:
+        last = outside[-1]
+        if last == time.size - 1:
+            raise MeasureError(f"record ends {error[-1]:.3g} away from {final:.4g}, outside +-{tolerance:.3g}")
+        share = (error[last] - tolerance) / (error[last] - error[last + 1])
+        entered = time[last] + share * (time[last + 1] - time[last])
+    if time[-1] - entered < hold:
+        raise MeasureError(f"record holds only {time[-1] - entered:.3g} s inside the band, {hold:.3g} s asked")
+    return float(entered)
+
+
+def slowest_entry(time, records, finals, fraction, hold=0.0):
+    """Entry time of each named record into a band of fraction times its final value, and the slowest name."""
+    if not records or set(records) != set(finals):
+        raise MeasureError("each record needs exactly one final value")
+    times = {}
+    for name, value in records.items():
+        final = finals[name]
+        try:
+            times[name] = entry_time(time, value, final, abs(final) * fraction, hold)
+        except MeasureError as error:
+            raise MeasureError(f"{name}: {error}") from None
+    slowest = max(times, key=times.get)
+    return times, slowest
 
 
 # KNEE

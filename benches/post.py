@@ -99,7 +99,33 @@ def loop():
     return figures
 
 
-BENCHES = {"noise": noise, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep, "loop": loop}
+def startup(fraction=0.01, hold=0.5e-3, coupling_hold=0.1):
+    path = FOLDER / "final.txt"
+    try:
+        lines = path.read_text().split("\n")
+        finals = dict(zip(lines[0].split(), (float(word) for word in lines[1].split())))
+    except (OSError, IndexError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    bias = ["vbp", "vbn", "vcm", "vbt", "output_cm"]
+    inputs = ["inp", "inn"]
+    if sorted(finals) != sorted(bias + inputs):
+        raise measure.MeasureError(f"{path}: expected {', '.join(bias + inputs)}")
+
+    table = measure.read_table(FOLDER / "startup.dat", ["time"] + bias)
+    times, slowest = measure.slowest_entry(table["time"], {name: table[name] for name in bias},
+                                           {name: finals[name] for name in bias}, fraction, hold)
+    figures = {f"{name}_ms": value * 1e3 for name, value in times.items()}
+    figures["startup_ms"] = times[slowest] * 1e3
+
+    table = measure.read_table(FOLDER / "coupling.dat", ["time"] + inputs)
+    times, slowest = measure.slowest_entry(table["time"], {name: table[name] for name in inputs},
+                                           {name: finals[name] for name in inputs}, fraction, coupling_hold)
+    figures["coupling_ms"] = times[slowest] * 1e3
+    return figures
+
+
+BENCHES = {"noise": noise, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep, "loop": loop,
+           "startup": startup}
 
 
 def main():

@@ -97,6 +97,72 @@ def test_worst_peak_error_picks_largest_either_side():
         measure.worst_peak_error_db(times, [1, 1, 1, 1], 0.5, 1.0)
 
 
+# START-UP
+
+def test_entry_time_of_exponential():
+    time = np.linspace(0, 10e-3, 20001)
+    value = 0.8 * (1 - np.exp(-time / 1e-3))
+    entered = measure.entry_time(time, value, 0.8, 0.008)
+    assert entered == pytest.approx(1e-3 * math.log(100), rel=1e-3)
+
+
+def test_entry_time_from_above_and_below_a_negative_final():
+    time = np.linspace(0, 10e-3, 20001)
+    falling = -0.5 + 0.5 * np.exp(-time / 2e-3)
+    rising = -0.5 - 0.5 * np.exp(-time / 2e-3)
+    for value in (falling, rising):
+        assert measure.entry_time(time, value, -0.5, 0.005) == pytest.approx(2e-3 * math.log(100), rel=1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, falling, 0.5, 0.005)
+
+
+def test_entry_time_takes_the_last_exit():
+    time = np.arange(11) * 1e-4
+    value = np.array([0.0, 1.0, 1.0, 1.2, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0, 1.0])
+    assert measure.entry_time(time, value, 1.0, 0.1) == pytest.approx(3.5e-4)
+    assert measure.entry_time(time, value, 1.0, 0.3) == pytest.approx(0.7e-4)
+
+
+def test_entry_time_fails_when_unsettled_or_garbled():
+    time = np.linspace(0, 1e-3, 101)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, time * 1e3, 0.5, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, np.ones(101), 1.0, 0.01, hold=2e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, np.ones(101), 1.0, 0.0)
+    value = np.ones(101)
+    value[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, value, 1.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time[::-1], np.ones(101), 1.0, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.entry_time(time, np.ones(50), 1.0, 0.01)
+
+
+def test_slowest_entry_picks_the_slower_record_in_either_order():
+    time = np.linspace(0, 10e-3, 20001)
+    fast = 0.45 * (1 - np.exp(-time / 0.5e-3))
+    slow = 0.7 * (1 - np.exp(-time / 1.5e-3))
+    finals = {"fast": 0.45, "slow": 0.7}
+    times, slowest = measure.slowest_entry(time, {"fast": fast, "slow": slow}, finals, 0.01)
+    assert slowest == "slow"
+    assert times["slow"] == pytest.approx(1.5e-3 * math.log(100), rel=1e-3)
+    assert times["fast"] == pytest.approx(0.5e-3 * math.log(100), rel=1e-3)
+    times, slowest = measure.slowest_entry(time, {"slow": fast, "fast": slow},
+                                           {"slow": 0.45, "fast": 0.7}, 0.01)
+    assert slowest == "fast"
+
+
+def test_slowest_entry_fails_on_missing_final():
+    time = np.linspace(0, 1e-3, 11)
+    with pytest.raises(measure.MeasureError):
+        measure.slowest_entry(time, {"vbn": np.ones(11)}, {"vbp": 1.0}, 0.01)
+    with pytest.raises(measure.MeasureError):
+        measure.slowest_entry(time, {}, {}, 0.01)
+
+
 # KNEE
 
 def test_knee_of_a_soft_limiter():
