@@ -176,6 +176,20 @@ def slowest_entry(time, records, finals, fraction, hold=0.0):
     return times, slowest
 
 
+# THRESHOLD
+
+def linear_threshold(gate, conductance):
+    """Threshold by linear extrapolation of a triode conductance from its steepest point."""
+    gate, conductance = _checked_record(gate, conductance)
+    slope = np.gradient(conductance, gate)
+    steepest = int(np.argmax(slope))
+    if slope[steepest] <= 0:
+        raise MeasureError("the conductance never rises")
+    if steepest in (0, gate.size - 1):
+        raise MeasureError("the steepest point lies at an end of the sweep")
+    return float(gate[steepest] - conductance[steepest] / slope[steepest])
+
+
 # KNEE
 
 def find_knee(compression_db, low, high, target_db=1.0, steps=8):

@@ -60,25 +60,56 @@ def wakeup(release=200e-6, delay=500e-6):
             "knee_margin_db": knee_margin_db(final)}
 
 
-def vc_sweep():
-    path = FOLDER / "sweep.txt"
+def numbers(path, columns):
+    """Rows of numbers under a header line, as a two-dimensional array."""
     try:
         lines = path.read_text().split("\n")
         rows = np.array([[float(word) for word in line.split()] for line in lines[1:] if line.strip()])
-        high = float((FOLDER / "high.txt").read_text().split()[0])
-    except (OSError, ValueError, IndexError) as error:
-        raise measure.MeasureError(f"vc_sweep: unreadable result ({error})") from None
-    if rows.ndim != 2 or rows.shape[0] < 5 or rows.shape[1] != 2 or not np.all(np.isfinite(rows)):
-        raise measure.MeasureError(f"{path}: expected five or more rows of two numbers")
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    if rows.ndim != 2 or rows.shape[1] != columns or not np.all(np.isfinite(rows)):
+        raise measure.MeasureError(f"{path}: expected rows of {columns} numbers")
+    return rows
+
+
+def numbers_line(path, count):
+    """The numbers on the first line of a file."""
+    try:
+        values = [float(word) for word in path.read_text().split()]
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: unreadable ({error})") from None
+    if len(values) != count or not all(math.isfinite(value) for value in values):
+        raise measure.MeasureError(f"{path}: expected {count} numbers")
+    return values
+
+
+def vc_sweep():
+    path = FOLDER / "sweep.txt"
+    rows = numbers(path, 2)
+    control = numbers(FOLDER / "control.txt", 3)
+    high = numbers_line(FOLDER / "high.txt", 1)[0]
+    supply, common = numbers_line(FOLDER / "levels.txt", 2)
+    if rows.shape[0] < 5:
+        raise measure.MeasureError(f"{path}: expected five or more rows")
     volume, gain = rows.T
     if np.any(np.diff(volume) <= 0):
         raise measure.MeasureError(f"{path}: volume must rise")
+    if control.shape[0] != 3 or list(control[:, 0]) != [-1, 0, 1]:
+        raise measure.MeasureError("control.txt: expected minimum, mid and maximum volume")
     line = np.polyval(np.polyfit(volume, gain, 1), volume)
+    probe = measure.read_table(FOLDER / "probe.dat", ["gate_source", "conductance"])
+    overdrive = supply - common - measure.linear_threshold(probe["gate_source"], probe["conductance"])
+    if overdrive <= 0:
+        raise measure.MeasureError(f"quad overdrive {overdrive:.3g} V is not positive")
     return {"span_db": gain[-1] - gain[0],
             "law_dev_db": float(np.max(np.abs(gain - line))),
             "gain_max_db": gain[-1],
             "gain_min_db": gain[0],
-            "droop_8k_db": gain[-1] - high}
+            "droop_8k_db": gain[-1] - high,
+            "x_min": control[0, 1],
+            "x_max": control[2, 1],
+            "vov_v": overdrive,
+            "d_over_vov": control[1, 2] / overdrive}
 
 
 def loop_gain(name):

@@ -22,7 +22,8 @@ Xtop17 divider16 control_scaled VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xbottom1 control_scaled divider17 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xbottom2 divider17 divider18 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xbottom3 divider18 divider19 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
-Xbottom4 divider19 VMID VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
+Xbottom4 divider19 divider_return VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
+Xdivider_switch divider_return PDB VMID VSS sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; no VC pin current in power-down
 
 * LOAD RESISTORS
 Xload_a VDD V1 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
@@ -95,8 +96,11 @@ Xamp_degen5 amp_degen4 amp_degen5 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xamp_degen6 amp_degen5 amp_source_b VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xamp_sense amp_mirror overdrive amp_source_a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xamp_reference TAIL_DRIVE IBIAS amp_source_b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xamp_diode amp_mirror amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, the sense device keeps 0.25 V at ss_cold
-Xamp_mirror TAIL_DRIVE amp_mirror VDD VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+Xamp_diode amp_mirror amp_mirror amp_supply VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, the sense device keeps 0.25 V at ss_cold
+Xamp_mirror TAIL_DRIVE amp_mirror amp_supply VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
+* The sense input sits near VDD in power-down and would drive current through the
+* degeneration into the grounded tail bias, so the amplifier supply is switched off.
+Xamp_switch amp_supply PD VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 Xamp_comp TAIL_BIAS VSS sky130_fd_pr__cap_mim_m3_1 w=40 l=40 ; dominant pole of the overdrive loop
 
 * WIRE LOADS (estimated)

@@ -163,6 +163,33 @@ def test_slowest_entry_fails_on_missing_final():
         measure.slowest_entry(time, {}, {}, 0.01)
 
 
+# THRESHOLD
+
+def triode(gate, threshold=0.45, gain=20e-6, theta=0.5):
+    overdrive = np.maximum(gate - threshold, 0)
+    return gain * overdrive / (1 + theta * overdrive)
+
+
+def test_linear_threshold_of_a_degraded_triode():
+    gate = np.arange(0, 301) * 5e-3
+    assert measure.linear_threshold(gate, triode(gate)) == pytest.approx(0.45, abs=1e-3)
+    assert measure.linear_threshold(gate, triode(gate, threshold=0.6, gain=40e-6)) == pytest.approx(0.6, abs=1e-3)
+
+
+def test_linear_threshold_fails_without_a_steepest_point():
+    gate = np.arange(0, 301) * 5e-3
+    with pytest.raises(measure.MeasureError):
+        measure.linear_threshold(gate, triode(gate, theta=0.0) + 1e-6 * gate ** 2)
+    with pytest.raises(measure.MeasureError):
+        measure.linear_threshold(gate, -triode(gate))
+    with pytest.raises(measure.MeasureError):
+        measure.linear_threshold(gate[::-1], triode(gate))
+    conductance = triode(gate)
+    conductance[100] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.linear_threshold(gate, conductance)
+
+
 # KNEE
 
 def test_knee_of_a_soft_limiter():
