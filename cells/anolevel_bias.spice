@@ -88,4 +88,5 @@ Cwire_vbn VBN VSS 20f
 Cwire_vcm VCM VSS 10f
 Cwire_vmid VMID VSS 10f
 Cwire_pdb PDB VSS 10f
+Cwire_copy_gate COPY_GATE VDD 10f
 .ends anolevel_bias

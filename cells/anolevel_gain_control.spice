@@ -30,7 +30,7 @@ Xload_a VDD V1 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xload_b VDD V2 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 
 * INPUT PAIR
-* Nine VC units against eight VMID units centre x near +0.08 at mid volume.
+* Nine VC units against eight VMID units put x near +0.1 at mid volume.
 Xpair_a1 V1 control_scaled tail VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58 ; weak inversion, lvt for tail headroom at ss_cold
 Xpair_a2 V1 control_scaled tail VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 Xpair_a3 V1 control_scaled tail VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
@@ -80,7 +80,7 @@ Xcascode1 overdrive VMID sink VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175
 Xcascode2 overdrive VMID sink VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 Xcascode3 overdrive VMID sink VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
 Xcascode4 overdrive VMID sink VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175 as=2.175 pd=15.58 ps=15.58
-Xsink sink TAIL_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xsink sink TAIL_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail unit
 
 * OVERDRIVE AMPLIFIER
 * The pair is degenerated so that a small capacitor sets the dominant pole.
@@ -94,9 +94,9 @@ Xamp_degen3 amp_degen2 amp_degen3 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xamp_degen4 amp_degen3 amp_degen4 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xamp_degen5 amp_degen4 amp_degen5 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xamp_degen6 amp_degen5 amp_source_b VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
-Xamp_sense amp_mirror overdrive amp_source_a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xamp_sense amp_mirror overdrive amp_source_a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; high V_GS leaves the pair in saturation at ss_cold
 Xamp_reference TAIL_DRIVE IBIAS amp_source_b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xamp_diode amp_mirror amp_mirror amp_supply VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide, the sense device keeps 0.25 V at ss_cold
+Xamp_diode amp_mirror amp_mirror amp_supply VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58 ; wide for a low V_SG at ss_cold
 Xamp_mirror TAIL_DRIVE amp_mirror amp_supply VDD sky130_fd_pr__pfet_01v8 w=20 l=2 ad=5.8 as=5.8 pd=40.58 ps=40.58
 * The sense input sits near VDD in power-down and would drive current through the
 * degeneration into the grounded tail bias, so the amplifier supply is switched off.
@@ -111,4 +111,5 @@ Cwire_v2 V2 VSS 20f
 Cwire_e E VSS 10f
 Cwire_overdrive overdrive VSS 10f
 Cwire_tail_bias TAIL_BIAS VSS 10f
+Cwire_ibias IBIAS VSS 20f
 .ends anolevel_gain_control

@@ -7,23 +7,106 @@ recorded attempt at a row that is still missed. Figures name the bench and corne
 Bias
 ----
 
+IBIAS flows through a reference of six MRC2 segments (nfet_01v8_lvt, W=1 L=4.4) into the VCM resistor, with
+the body on VCM as in the quads' p-well. At 0.73 uA per square its V_GS sits 0.04 to 0.05 V above the quads'
+linear threshold at every corner, so the IBIAS pin carries VCM + Vt and the gain control reads the overdrive
+from it. The copy follower is a copy of the reference, so its source sits at VCM and its resistor carries IBIAS.
+Nothing else connects to VCM except gates and the quads' well.
+
 - A PMOS diode on the drain of the copy follower put the follower in triode at every corner, because the
   pfet_01v8 threshold is high (a W=2 L=4 diode needs 1.24 V at 1 uA). The follower now drives a PMOS whose gate
   is held by an NMOS source follower, and VBP is a real diode fed from VBN.
-- An NMOS pair loaded by PMOS diodes cannot run the VA buffer with inputs near 1.3 to 1.4 V. The buffer uses a
-  folded cascode into a low-impedance output gate node.
-- VBP read 5.5 % low at ss_cold because a resistor-biased cascode left the sink with 0.19 V. The cascode gate
-  is tied to VSS and the error is 3.3 %.
-- The replica overdrive was 0.29 V at L=4. At L=6 it is 0.36 V at tt, at the cost of 0.21 V of headroom under
-  VA at ss_cold, so the output devices were widened to stay in weak inversion.
-- VA overshot to 1.76 V on wake-up because the fold source hung on the slow VBP node. It now hangs on the copy
-  gate and the overshoot is gone.
+- The single W=0.42 L=6 reference of the first cut ran at 14 uA per square, so the IBIAS pin sat 0.9 V above
+  VCM and only 0.2 V under VDD at ss_cold. It said nothing about the quads' threshold, and it was replaced by
+  the six segments above.
 
-Gain control and peak detector
-------------------------------
+Gain control
+------------
 
-- The pair's slope factor is 1.55, not 1.3, so a divider ratio of 0.185 gave x = 0.53 at 85 C. The ratio is
-  3/14, built from the same 140 kOhm unit as R_L so that it tracks.
+The pair is nfet_01v8_lvt in weak inversion, nine VC units against eight VMID units and eight E units. Its
+tail is four copies of a sink that an amplifier sets so that VDD - VCM - V_GS(reference) stands across
+5 1/3 load units. D = R_L I_T / 2 then follows the quads' overdrive with a ratio set by resistor and device
+counts. The amplifier's sense input is the bottom of that resistor and its reference input is the IBIAS pin,
+so no current is taken from VCM.
+
+The vc_sweep bench prints x at both ends of the VC range and D over Vov at mid volume, with Vov = VDD - VCM - Vt
+and Vt from a linear extrapolation of one MRC2 segment's conductance at its steepest point (zero source-body
+bias, VCM at the source). The core bench gives the noise gains.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - Vov (V)
+     - 0.880
+     - 0.593
+     - 1.162
+   * - D / Vov at mid volume
+     - 0.359
+     - 0.356
+     - 0.361
+   * - x at minimum / maximum volume
+     - -0.51 / +0.65
+     - -0.55 / +0.69
+     - -0.48 / +0.61
+   * - noise_gain_max (at most 3.5)
+     - 3.18
+     - 3.29
+     - 3.17
+   * - noise_gain_mid (at most 6)
+     - 5.60
+     - 5.80
+     - 5.61
+
+We run D near 0.36 Vov, not the 0.31 to 0.34 that a square-law reading asks for. The lvt conductance bends
+with overdrive (mobility reduction), so a cross device at VDD - D keeps more conductance than the linear law
+predicts and r1 comes out higher. Three settings were run through the core bench:
+
+- D = 0.318 Vov (six load units): noise_gain_max 3.74, 3.84 and 3.76, noise_gain_mid 6.51, 6.71 and 6.56 at tt,
+  ss_cold and ff_hot. Both rows missed.
+- D = 0.346 Vov (5.5 units): 3.32, 3.43, 3.32 and 5.83, 6.04, 5.84. noise_gain_mid missed at ss_cold.
+- D = 0.357 Vov (5 1/3 units): the table above. The thd bench gives -64.1, -60.0 and -70.7 dB.
+
+The pair's transfer scales with n U_T, so x spreads with temperature (and with VDD through the ratiometric
+VC). We set x at tt and take the spread: the span is 24.8, 26.5 and 24.1 dB at tt, ss_cold and ff_hot. A
+temperature-tracking VC scaling would need a PTAT multiplier ahead of the pair and was not built. The larger
+x at ss_cold lowers the feedback factor at maximum volume, and the audio_band row reads 1.06 dB there.
+
+- The first overdrive amplifier had a W=2 L=4 PMOS mirror. At ss_cold its V_SG was 1.25 V, the sense device
+  was left with 0.10 V and the loop settled 10 mV off. A W=20 L=2 mirror and an L=4 sense device leave 0.25 V.
+- The sink sat at VDD - Vov while the tail sat near 0.3 to 0.55 V, and channel-length modulation spread D by
+  2 % across the corners. A cascode of four pair units on VMID puts the sink drain at the tail voltage.
+- In power-down the sense input sits at VDD, and 2.3 uA ran from the PMOS mirror through the degeneration
+  into the grounded tail bias (pd bench, ff_hot). A PMOS switch now opens the amplifier supply, and the pd
+  bench reads 0.66 nA.
+- In power-down the VC pin fed about 0.4 uA through the divider into the unpowered VMID divider. An lvt switch
+  at the divider's VMID end opens that path.
+- A DC sweep of the threshold probe re-solved the whole amplifier at every point, and at ff_hot each point fell
+  back to source stepping. The probe gate is ramped in a transient instead.
+
+Start-up
+--------
+
+The startup bench ramps VDD from zero in 100 us with PD low and the coupling capacitors holding their
+operating charge, and every on-chip node starts from zero. A node has started when it enters and stays within
+1 % of its DC operating value. VBP, VBN, VCM, the tail bias and the output common mode all start by 0.103 ms at
+every corner, so the ramp itself sets the time.
+
+The same bench then ramps VDD with empty capacitors, as at the first power-up, and times INP and INN into 1 %
+of their operating value. The capacitors charge through MRC1 and MRC2 in series from the outputs, which the
+common-mode loop holds at VCM, with a time constant near 115 ms at tt. They take 482 ms at tt, 388 ms at
+ss_cold and 495 ms at ff_hot. The output common mode sits within 8 mV of its final value from 1 ms on, while
+VCM reads up to 5 mV low until the inputs pass about 50 mV, because the quads' well on VCM forward-biases into
+the empty inputs. A first power-up with PD high is much slower: the keepers charge the capacitors from VCM,
+which IBIAS alone feeds. With PD held high through the ramp, INP was still 24 mV under its operating value
+after 2.9 s at tt.
+
+Peak detector
+-------------
+
 - The first bleed was 56 pA because series stacks divide less than their count. The PMOS divider went from 8
   to 12 devices, giving 35 to 39 pA over the corners.
 - With the replica bled like ENV, ENV sat about 40 mV under VTHR at the knee, because the followers conduct
