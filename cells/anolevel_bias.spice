@@ -38,7 +38,8 @@ Xcopy8 copy7 copy8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy9 copy8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcopy_source copy_drain COPY_GATE VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xshift VDD copy_drain COPY_DRIVE VSS sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-* A resistor load rather than a VBN mirror, so the copy loop starts by itself.
+* A resistor load rather than a VBN mirror, so the copy loop starts by itself. COPY_DRIVE
+* and COPY_GATE are one net in the top cell, and the loop bench opens the loop there.
 Xshift_load1 COPY_DRIVE shift1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load2 shift1 shift2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xshift_load3 shift2 shift3 VSS sky130_fd_pr__res_high_po w=0.35 l=50

@@ -65,8 +65,9 @@ Xtail4 tail TAIL_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd
 Xtail_off TAIL_BIAS PD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * OVERDRIVE REFERENCE
-* IBIAS sits one replica V_GS above VCM, so the amplifier holds VDD - VCM - V_GS across
-* 5 1/3 load units. Four tail copies then give D = R_L I_T / 2 = 0.375 (VDD - VCM - V_GS).
+* The IBIAS pin sits one reference V_GS above VCM, close to VCM + Vt of the quads, so the
+* amplifier holds about Vov across 5 1/3 load units. Four tail copies then give
+* D = R_L I_T / 2 = 0.375 (VDD - V(IBIAS)), which is 0.36 Vov.
 Xoverdrive1 VDD overdrive1 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xoverdrive2 overdrive1 overdrive2 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
 Xoverdrive3 overdrive2 overdrive3 VSS sky130_fd_pr__res_high_po w=0.35 l=139.45
@@ -83,7 +84,8 @@ Xcascode4 overdrive VMID sink VSS sky130_fd_pr__nfet_01v8_lvt w=7.5 l=2 ad=2.175
 Xsink sink TAIL_BIAS VSS VSS sky130_fd_pr__nfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; one tail unit
 
 * OVERDRIVE AMPLIFIER
-* The pair is degenerated so that a small capacitor sets the dominant pole.
+* The pair is degenerated so that a small capacitor sets the dominant pole. TAIL_DRIVE
+* and TAIL_BIAS are one net in the top cell, and the loop bench opens the loop there.
 Xamp_sink_a1 amp_source_a VBN amp_sink_a VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; two in series, 1/2 uA
 Xamp_sink_a2 amp_sink_a VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xamp_sink_b1 amp_source_b VBN amp_sink_b VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
