@@ -73,7 +73,10 @@ predicts and r1 comes out higher. Three settings were run through the core bench
 The pair's transfer scales with n U_T, so x spreads with temperature (and with VDD through the ratiometric
 VC). We set x at tt and take the spread: the span is 24.8, 26.5 and 24.1 dB at tt, ss_cold and ff_hot. A
 temperature-tracking VC scaling would need a PTAT multiplier ahead of the pair and was not built. The larger
-x at ss_cold lowers the feedback factor at maximum volume, and the audio_band row reads 1.06 dB there.
+x at ss_cold lowers the feedback factor at maximum volume, and the audio_band row reads 1.06 dB there. With
+four of twenty-two units in the divider it reads 0.95 dB at ss_cold, but x at tt then runs from -0.49 to +0.63
+and the span drops to 23.7 dB (vc_sweep at tt and ss_cold). We keep four of twenty-one and leave that row to
+the OTA's bandwidth at ss_cold.
 
 - The first overdrive amplifier had a W=2 L=4 PMOS mirror. At ss_cold its V_SG was 1.25 V, the sense device
   was left with 0.10 V and the loop settled 10 mV off. A W=20 L=2 mirror and an L=4 sense device leave 0.25 V.
