@@ -63,12 +63,34 @@ def harmonics(time, value, frequency, cycles, count=10, points_per_cycle=256):
     return np.abs(spectrum[[cycles * order for order in range(1, count + 1)]])
 
 
+def harmonic_db(time, value, frequency, cycles, order):
+    """Level of one harmonic in dB of the fundamental."""
+    if order < 2:
+        raise MeasureError(f"harmonic order {order} is not above the fundamental")
+    levels = harmonics(time, value, frequency, cycles, order)
+    if levels[0] <= 0:
+        raise MeasureError("no fundamental")
+    return 20 * math.log10(max(levels[-1], 1e-30) / levels[0])
+
+
 def thd_db(time, value, frequency, cycles, count=10):
     """Total harmonic distortion, harmonics 2 to count, in dB of the fundamental."""
     levels = harmonics(time, value, frequency, cycles, count)
     if levels[0] <= 0:
         raise MeasureError("no fundamental")
     return 20 * math.log10(math.sqrt(np.sum(levels[1:] ** 2)) / levels[0])
+
+
+# QUAD BENCH
+
+def cross_drop(supply, common, gate):
+    """VDD minus the cross-gate level, which must lie between VCM and VDD."""
+    levels = np.array([supply, common, gate], dtype=float)
+    if not np.all(np.isfinite(levels)):
+        raise MeasureError("gate levels hold NaN or infinity")
+    if not 0 < supply - gate < supply - common:
+        raise MeasureError(f"cross gate {gate:.3f} V is not between VCM {common:.3f} V and VDD {supply:.3f} V")
+    return supply - gate
 
 
 # PEAKS AND SETTLING

@@ -44,6 +44,18 @@ def thd():
             "knee_margin_db": knee_margin_db(swing / 2)}
 
 
+def quad():
+    path = FOLDER / "levels.txt"
+    try:
+        supply, common, cross_gate = (float(word) for word in path.read_text().split())
+    except (OSError, ValueError) as error:
+        raise measure.MeasureError(f"{path}: no gate levels ({error})") from None
+    drop = measure.cross_drop(supply, common, cross_gate)
+    table = measure.read_table(FOLDER / "quad.dat", ["time", "current"])
+    return {"hd3_db": measure.harmonic_db(table["time"], table["current"], 1e3, cycles=2, order=3),
+            "cross_drop_v": drop}
+
+
 def tone():
     table = measure.read_table(FOLDER / "tone.dat", ["time", "vod", "v(sig)"])
     output = measure.harmonics(table["time"], table["vod"], 1e3, cycles=4, count=1)[0]
@@ -99,7 +111,7 @@ def loop():
     return figures
 
 
-BENCHES = {"noise": noise, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep, "loop": loop}
+BENCHES = {"noise": noise, "quad": quad, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep, "loop": loop}
 
 
 def main():

@@ -48,6 +48,43 @@ def test_garbled_record_fails():
         measure.harmonics(time[::-1], wave, 1e3, cycles=4)
 
 
+def test_third_harmonic_level():
+    time, wave = sine()
+    for level_db in (-60, -54):
+        third = 0.3 * 10 ** (level_db / 20)
+        mixed = wave + 0.01 * np.sin(4 * np.pi * 1e3 * time) + third * np.sin(6 * np.pi * 1e3 * time + 1)
+        assert measure.harmonic_db(time, mixed, 1e3, cycles=4, order=3) == pytest.approx(level_db, abs=0.05)
+
+
+def test_harmonic_of_clean_sine_is_low():
+    time, wave = sine()
+    assert measure.harmonic_db(time, wave, 1e3, cycles=4, order=3) < -100
+
+
+def test_harmonic_order_and_garbled_record_fail():
+    time, wave = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_db(time, wave, 1e3, cycles=4, order=1)
+    wave[10] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_db(time, wave, 1e3, cycles=4, order=3)
+    with pytest.raises(measure.MeasureError):
+        measure.harmonic_db(time[:100], wave[:100], 1e3, cycles=4, order=3)
+
+
+# QUAD BENCH
+
+def test_cross_drop_inside_range():
+    assert measure.cross_drop(1.8, 0.45, 1.52) == pytest.approx(0.28)
+    assert measure.cross_drop(1.62, 0.49, 1.42) == pytest.approx(0.20)
+
+
+def test_cross_drop_outside_range_fails():
+    for gate in (1.85, 0.40, float("nan")):
+        with pytest.raises(measure.MeasureError):
+            measure.cross_drop(1.8, 0.45, gate)
+
+
 # PEAKS AND SETTLING
 
 def test_peaks_find_both_signs_and_height():
