@@ -21,88 +21,152 @@ XMRC1_FIXED_P4 INP VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1.4 l=12 ad=0.406 
 XMRC1_DUMMY_RIGHT VCM VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1.4 l=12 ad=0.406 as=0.406 pd=3.38 ps=3.38
 
 * FEEDBACK QUAD MRC2
-* Two stacks a device, each eight segments on one diffusion. The diffusion between two segments
+* Four stacks a device, each eight segments on one diffusion. The diffusion between two segments
 * is uncontacted and 0.21 um long, and each segment carries half of it.
-XMRC2_DUMMY_LEFT_S1 VCM VCM MRC2_DUMMY_LEFT_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_DUMMY_LEFT_S2 MRC2_DUMMY_LEFT_1 VCM MRC2_DUMMY_LEFT_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S3 MRC2_DUMMY_LEFT_2 VCM MRC2_DUMMY_LEFT_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S4 MRC2_DUMMY_LEFT_3 VCM MRC2_DUMMY_LEFT_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S5 MRC2_DUMMY_LEFT_4 VCM MRC2_DUMMY_LEFT_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S6 MRC2_DUMMY_LEFT_5 VCM MRC2_DUMMY_LEFT_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S7 MRC2_DUMMY_LEFT_6 VCM MRC2_DUMMY_LEFT_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_LEFT_S8 MRC2_DUMMY_LEFT_7 VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_FIXED_P1_S1 OUTP VDD MRC2_FIXED_P1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21 ; K1/K2 near 6.6, segment W/L kept under 0.3 for HD3 at ss_cold
-XMRC2_FIXED_P1_S2 MRC2_FIXED_P1_1 VDD MRC2_FIXED_P1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S3 MRC2_FIXED_P1_2 VDD MRC2_FIXED_P1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S4 MRC2_FIXED_P1_3 VDD MRC2_FIXED_P1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S5 MRC2_FIXED_P1_4 VDD MRC2_FIXED_P1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S6 MRC2_FIXED_P1_5 VDD MRC2_FIXED_P1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S7 MRC2_FIXED_P1_6 VDD MRC2_FIXED_P1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P1_S8 MRC2_FIXED_P1_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_CROSS_P1_S1 OUTP V2 MRC2_CROSS_P1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_CROSS_P1_S2 MRC2_CROSS_P1_1 V2 MRC2_CROSS_P1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S3 MRC2_CROSS_P1_2 V2 MRC2_CROSS_P1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S4 MRC2_CROSS_P1_3 V2 MRC2_CROSS_P1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S5 MRC2_CROSS_P1_4 V2 MRC2_CROSS_P1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S6 MRC2_CROSS_P1_5 V2 MRC2_CROSS_P1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S7 MRC2_CROSS_P1_6 V2 MRC2_CROSS_P1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P1_S8 MRC2_CROSS_P1_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_CROSS_N1_S1 OUTN V2 MRC2_CROSS_N1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_CROSS_N1_S2 MRC2_CROSS_N1_1 V2 MRC2_CROSS_N1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S3 MRC2_CROSS_N1_2 V2 MRC2_CROSS_N1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S4 MRC2_CROSS_N1_3 V2 MRC2_CROSS_N1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S5 MRC2_CROSS_N1_4 V2 MRC2_CROSS_N1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S6 MRC2_CROSS_N1_5 V2 MRC2_CROSS_N1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S7 MRC2_CROSS_N1_6 V2 MRC2_CROSS_N1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N1_S8 MRC2_CROSS_N1_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_FIXED_N1_S1 OUTN VDD MRC2_FIXED_N1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_FIXED_N1_S2 MRC2_FIXED_N1_1 VDD MRC2_FIXED_N1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S3 MRC2_FIXED_N1_2 VDD MRC2_FIXED_N1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S4 MRC2_FIXED_N1_3 VDD MRC2_FIXED_N1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S5 MRC2_FIXED_N1_4 VDD MRC2_FIXED_N1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S6 MRC2_FIXED_N1_5 VDD MRC2_FIXED_N1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S7 MRC2_FIXED_N1_6 VDD MRC2_FIXED_N1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N1_S8 MRC2_FIXED_N1_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_FIXED_N2_S1 OUTN VDD MRC2_FIXED_N2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_FIXED_N2_S2 MRC2_FIXED_N2_1 VDD MRC2_FIXED_N2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S3 MRC2_FIXED_N2_2 VDD MRC2_FIXED_N2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S4 MRC2_FIXED_N2_3 VDD MRC2_FIXED_N2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S5 MRC2_FIXED_N2_4 VDD MRC2_FIXED_N2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S6 MRC2_FIXED_N2_5 VDD MRC2_FIXED_N2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S7 MRC2_FIXED_N2_6 VDD MRC2_FIXED_N2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_N2_S8 MRC2_FIXED_N2_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_CROSS_N2_S1 OUTN V2 MRC2_CROSS_N2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_CROSS_N2_S2 MRC2_CROSS_N2_1 V2 MRC2_CROSS_N2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S3 MRC2_CROSS_N2_2 V2 MRC2_CROSS_N2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S4 MRC2_CROSS_N2_3 V2 MRC2_CROSS_N2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S5 MRC2_CROSS_N2_4 V2 MRC2_CROSS_N2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S6 MRC2_CROSS_N2_5 V2 MRC2_CROSS_N2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S7 MRC2_CROSS_N2_6 V2 MRC2_CROSS_N2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_N2_S8 MRC2_CROSS_N2_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_CROSS_P2_S1 OUTP V2 MRC2_CROSS_P2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_CROSS_P2_S2 MRC2_CROSS_P2_1 V2 MRC2_CROSS_P2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S3 MRC2_CROSS_P2_2 V2 MRC2_CROSS_P2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S4 MRC2_CROSS_P2_3 V2 MRC2_CROSS_P2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S5 MRC2_CROSS_P2_4 V2 MRC2_CROSS_P2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S6 MRC2_CROSS_P2_5 V2 MRC2_CROSS_P2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S7 MRC2_CROSS_P2_6 V2 MRC2_CROSS_P2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_CROSS_P2_S8 MRC2_CROSS_P2_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_FIXED_P2_S1 OUTP VDD MRC2_FIXED_P2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_FIXED_P2_S2 MRC2_FIXED_P2_1 VDD MRC2_FIXED_P2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S3 MRC2_FIXED_P2_2 VDD MRC2_FIXED_P2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S4 MRC2_FIXED_P2_3 VDD MRC2_FIXED_P2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S5 MRC2_FIXED_P2_4 VDD MRC2_FIXED_P2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S6 MRC2_FIXED_P2_5 VDD MRC2_FIXED_P2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S7 MRC2_FIXED_P2_6 VDD MRC2_FIXED_P2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_FIXED_P2_S8 MRC2_FIXED_P2_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
-XMRC2_DUMMY_RIGHT_S1 VCM VCM MRC2_DUMMY_RIGHT_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.29 as=0.105 pd=2.58 ps=0.21
-XMRC2_DUMMY_RIGHT_S2 MRC2_DUMMY_RIGHT_1 VCM MRC2_DUMMY_RIGHT_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S3 MRC2_DUMMY_RIGHT_2 VCM MRC2_DUMMY_RIGHT_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S4 MRC2_DUMMY_RIGHT_3 VCM MRC2_DUMMY_RIGHT_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S5 MRC2_DUMMY_RIGHT_4 VCM MRC2_DUMMY_RIGHT_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S6 MRC2_DUMMY_RIGHT_5 VCM MRC2_DUMMY_RIGHT_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S7 MRC2_DUMMY_RIGHT_6 VCM MRC2_DUMMY_RIGHT_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.105 pd=0.21 ps=0.21
-XMRC2_DUMMY_RIGHT_S8 MRC2_DUMMY_RIGHT_7 VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=3.36 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_DUMMY_LEFT_S1 VCM VCM MRC2_DUMMY_LEFT_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_DUMMY_LEFT_S2 MRC2_DUMMY_LEFT_1 VCM MRC2_DUMMY_LEFT_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S3 MRC2_DUMMY_LEFT_2 VCM MRC2_DUMMY_LEFT_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S4 MRC2_DUMMY_LEFT_3 VCM MRC2_DUMMY_LEFT_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S5 MRC2_DUMMY_LEFT_4 VCM MRC2_DUMMY_LEFT_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S6 MRC2_DUMMY_LEFT_5 VCM MRC2_DUMMY_LEFT_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S7 MRC2_DUMMY_LEFT_6 VCM MRC2_DUMMY_LEFT_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_LEFT_S8 MRC2_DUMMY_LEFT_7 VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_P1_S1 OUTP VDD MRC2_FIXED_P1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21 ; K1/K2 near 6.6, long segments for HD3 at ss_cold
+XMRC2_FIXED_P1_S2 MRC2_FIXED_P1_1 VDD MRC2_FIXED_P1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S3 MRC2_FIXED_P1_2 VDD MRC2_FIXED_P1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S4 MRC2_FIXED_P1_3 VDD MRC2_FIXED_P1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S5 MRC2_FIXED_P1_4 VDD MRC2_FIXED_P1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S6 MRC2_FIXED_P1_5 VDD MRC2_FIXED_P1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S7 MRC2_FIXED_P1_6 VDD MRC2_FIXED_P1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P1_S8 MRC2_FIXED_P1_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_P1_S1 OUTP V2 MRC2_CROSS_P1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_P1_S2 MRC2_CROSS_P1_1 V2 MRC2_CROSS_P1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S3 MRC2_CROSS_P1_2 V2 MRC2_CROSS_P1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S4 MRC2_CROSS_P1_3 V2 MRC2_CROSS_P1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S5 MRC2_CROSS_P1_4 V2 MRC2_CROSS_P1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S6 MRC2_CROSS_P1_5 V2 MRC2_CROSS_P1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S7 MRC2_CROSS_P1_6 V2 MRC2_CROSS_P1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P1_S8 MRC2_CROSS_P1_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_N1_S1 OUTN V2 MRC2_CROSS_N1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_N1_S2 MRC2_CROSS_N1_1 V2 MRC2_CROSS_N1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S3 MRC2_CROSS_N1_2 V2 MRC2_CROSS_N1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S4 MRC2_CROSS_N1_3 V2 MRC2_CROSS_N1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S5 MRC2_CROSS_N1_4 V2 MRC2_CROSS_N1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S6 MRC2_CROSS_N1_5 V2 MRC2_CROSS_N1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S7 MRC2_CROSS_N1_6 V2 MRC2_CROSS_N1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N1_S8 MRC2_CROSS_N1_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_N1_S1 OUTN VDD MRC2_FIXED_N1_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_N1_S2 MRC2_FIXED_N1_1 VDD MRC2_FIXED_N1_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S3 MRC2_FIXED_N1_2 VDD MRC2_FIXED_N1_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S4 MRC2_FIXED_N1_3 VDD MRC2_FIXED_N1_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S5 MRC2_FIXED_N1_4 VDD MRC2_FIXED_N1_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S6 MRC2_FIXED_N1_5 VDD MRC2_FIXED_N1_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S7 MRC2_FIXED_N1_6 VDD MRC2_FIXED_N1_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N1_S8 MRC2_FIXED_N1_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_N2_S1 OUTN VDD MRC2_FIXED_N2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_N2_S2 MRC2_FIXED_N2_1 VDD MRC2_FIXED_N2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S3 MRC2_FIXED_N2_2 VDD MRC2_FIXED_N2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S4 MRC2_FIXED_N2_3 VDD MRC2_FIXED_N2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S5 MRC2_FIXED_N2_4 VDD MRC2_FIXED_N2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S6 MRC2_FIXED_N2_5 VDD MRC2_FIXED_N2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S7 MRC2_FIXED_N2_6 VDD MRC2_FIXED_N2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N2_S8 MRC2_FIXED_N2_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_N2_S1 OUTN V2 MRC2_CROSS_N2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_N2_S2 MRC2_CROSS_N2_1 V2 MRC2_CROSS_N2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S3 MRC2_CROSS_N2_2 V2 MRC2_CROSS_N2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S4 MRC2_CROSS_N2_3 V2 MRC2_CROSS_N2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S5 MRC2_CROSS_N2_4 V2 MRC2_CROSS_N2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S6 MRC2_CROSS_N2_5 V2 MRC2_CROSS_N2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S7 MRC2_CROSS_N2_6 V2 MRC2_CROSS_N2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N2_S8 MRC2_CROSS_N2_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_P2_S1 OUTP V2 MRC2_CROSS_P2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_P2_S2 MRC2_CROSS_P2_1 V2 MRC2_CROSS_P2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S3 MRC2_CROSS_P2_2 V2 MRC2_CROSS_P2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S4 MRC2_CROSS_P2_3 V2 MRC2_CROSS_P2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S5 MRC2_CROSS_P2_4 V2 MRC2_CROSS_P2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S6 MRC2_CROSS_P2_5 V2 MRC2_CROSS_P2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S7 MRC2_CROSS_P2_6 V2 MRC2_CROSS_P2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P2_S8 MRC2_CROSS_P2_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_P2_S1 OUTP VDD MRC2_FIXED_P2_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_P2_S2 MRC2_FIXED_P2_1 VDD MRC2_FIXED_P2_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S3 MRC2_FIXED_P2_2 VDD MRC2_FIXED_P2_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S4 MRC2_FIXED_P2_3 VDD MRC2_FIXED_P2_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S5 MRC2_FIXED_P2_4 VDD MRC2_FIXED_P2_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S6 MRC2_FIXED_P2_5 VDD MRC2_FIXED_P2_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S7 MRC2_FIXED_P2_6 VDD MRC2_FIXED_P2_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P2_S8 MRC2_FIXED_P2_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_P3_S1 OUTP VDD MRC2_FIXED_P3_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_P3_S2 MRC2_FIXED_P3_1 VDD MRC2_FIXED_P3_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S3 MRC2_FIXED_P3_2 VDD MRC2_FIXED_P3_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S4 MRC2_FIXED_P3_3 VDD MRC2_FIXED_P3_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S5 MRC2_FIXED_P3_4 VDD MRC2_FIXED_P3_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S6 MRC2_FIXED_P3_5 VDD MRC2_FIXED_P3_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S7 MRC2_FIXED_P3_6 VDD MRC2_FIXED_P3_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P3_S8 MRC2_FIXED_P3_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_P3_S1 OUTP V2 MRC2_CROSS_P3_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_P3_S2 MRC2_CROSS_P3_1 V2 MRC2_CROSS_P3_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S3 MRC2_CROSS_P3_2 V2 MRC2_CROSS_P3_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S4 MRC2_CROSS_P3_3 V2 MRC2_CROSS_P3_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S5 MRC2_CROSS_P3_4 V2 MRC2_CROSS_P3_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S6 MRC2_CROSS_P3_5 V2 MRC2_CROSS_P3_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S7 MRC2_CROSS_P3_6 V2 MRC2_CROSS_P3_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P3_S8 MRC2_CROSS_P3_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_N3_S1 OUTN V2 MRC2_CROSS_N3_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_N3_S2 MRC2_CROSS_N3_1 V2 MRC2_CROSS_N3_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S3 MRC2_CROSS_N3_2 V2 MRC2_CROSS_N3_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S4 MRC2_CROSS_N3_3 V2 MRC2_CROSS_N3_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S5 MRC2_CROSS_N3_4 V2 MRC2_CROSS_N3_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S6 MRC2_CROSS_N3_5 V2 MRC2_CROSS_N3_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S7 MRC2_CROSS_N3_6 V2 MRC2_CROSS_N3_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N3_S8 MRC2_CROSS_N3_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_N3_S1 OUTN VDD MRC2_FIXED_N3_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_N3_S2 MRC2_FIXED_N3_1 VDD MRC2_FIXED_N3_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S3 MRC2_FIXED_N3_2 VDD MRC2_FIXED_N3_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S4 MRC2_FIXED_N3_3 VDD MRC2_FIXED_N3_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S5 MRC2_FIXED_N3_4 VDD MRC2_FIXED_N3_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S6 MRC2_FIXED_N3_5 VDD MRC2_FIXED_N3_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S7 MRC2_FIXED_N3_6 VDD MRC2_FIXED_N3_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N3_S8 MRC2_FIXED_N3_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_N4_S1 OUTN VDD MRC2_FIXED_N4_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_N4_S2 MRC2_FIXED_N4_1 VDD MRC2_FIXED_N4_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S3 MRC2_FIXED_N4_2 VDD MRC2_FIXED_N4_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S4 MRC2_FIXED_N4_3 VDD MRC2_FIXED_N4_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S5 MRC2_FIXED_N4_4 VDD MRC2_FIXED_N4_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S6 MRC2_FIXED_N4_5 VDD MRC2_FIXED_N4_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S7 MRC2_FIXED_N4_6 VDD MRC2_FIXED_N4_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_N4_S8 MRC2_FIXED_N4_7 VDD SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_N4_S1 OUTN V2 MRC2_CROSS_N4_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_N4_S2 MRC2_CROSS_N4_1 V2 MRC2_CROSS_N4_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S3 MRC2_CROSS_N4_2 V2 MRC2_CROSS_N4_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S4 MRC2_CROSS_N4_3 V2 MRC2_CROSS_N4_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S5 MRC2_CROSS_N4_4 V2 MRC2_CROSS_N4_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S6 MRC2_CROSS_N4_5 V2 MRC2_CROSS_N4_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S7 MRC2_CROSS_N4_6 V2 MRC2_CROSS_N4_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_N4_S8 MRC2_CROSS_N4_7 V2 SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_CROSS_P4_S1 OUTP V2 MRC2_CROSS_P4_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_CROSS_P4_S2 MRC2_CROSS_P4_1 V2 MRC2_CROSS_P4_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S3 MRC2_CROSS_P4_2 V2 MRC2_CROSS_P4_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S4 MRC2_CROSS_P4_3 V2 MRC2_CROSS_P4_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S5 MRC2_CROSS_P4_4 V2 MRC2_CROSS_P4_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S6 MRC2_CROSS_P4_5 V2 MRC2_CROSS_P4_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S7 MRC2_CROSS_P4_6 V2 MRC2_CROSS_P4_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_CROSS_P4_S8 MRC2_CROSS_P4_7 V2 SUMP VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_FIXED_P4_S1 OUTP VDD MRC2_FIXED_P4_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_FIXED_P4_S2 MRC2_FIXED_P4_1 VDD MRC2_FIXED_P4_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S3 MRC2_FIXED_P4_2 VDD MRC2_FIXED_P4_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S4 MRC2_FIXED_P4_3 VDD MRC2_FIXED_P4_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S5 MRC2_FIXED_P4_4 VDD MRC2_FIXED_P4_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S6 MRC2_FIXED_P4_5 VDD MRC2_FIXED_P4_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S7 MRC2_FIXED_P4_6 VDD MRC2_FIXED_P4_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_FIXED_P4_S8 MRC2_FIXED_P4_7 VDD SUMN VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
+XMRC2_DUMMY_RIGHT_S1 VCM VCM MRC2_DUMMY_RIGHT_1 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.29 as=0.105 pd=2.58 ps=0.21
+XMRC2_DUMMY_RIGHT_S2 MRC2_DUMMY_RIGHT_1 VCM MRC2_DUMMY_RIGHT_2 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S3 MRC2_DUMMY_RIGHT_2 VCM MRC2_DUMMY_RIGHT_3 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S4 MRC2_DUMMY_RIGHT_3 VCM MRC2_DUMMY_RIGHT_4 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S5 MRC2_DUMMY_RIGHT_4 VCM MRC2_DUMMY_RIGHT_5 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S6 MRC2_DUMMY_RIGHT_5 VCM MRC2_DUMMY_RIGHT_6 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S7 MRC2_DUMMY_RIGHT_6 VCM MRC2_DUMMY_RIGHT_7 VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.105 pd=0.21 ps=0.21
+XMRC2_DUMMY_RIGHT_S8 MRC2_DUMMY_RIGHT_7 VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=6.72 ad=0.105 as=0.29 pd=0.21 ps=2.58
 
 * INPUT PAIR
 XPAIR_DUMMY_LEFT TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501
