@@ -171,7 +171,7 @@ XMRC2_DUMMY_RIGHT_S8 MRC2_DUMMY_RIGHT_7 VCM VCM VCM sky130_fd_pr__nfet_01v8_lvt 
 * INPUT PAIR
 XPAIR_DUMMY_LEFT TAIL TAIL TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501
 XPAIR_P1 O1P SUMP TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501 ; 12000 um2 a side for offset at minimum volume
-XPAIR_N1 O1N SUMN TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501 ; L = 1 keeps gm/ID near 22 and the pair on when the summing nodes rise
+XPAIR_N1 O1N SUMN TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501 ; L = 1 for gm/ID near 22 and the least flicker noise
 XPAIR_N2 O1N SUMN TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501
 XPAIR_P2 O1P SUMP TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501
 XPAIR_P3 O1P SUMP TAIL TAIL sky130_fd_pr__pfet_01v8 w=750 l=1 ad=217.5 as=217.5 pd=1501 ps=1501

@@ -61,6 +61,175 @@ Core and output stage
 - An early draft left a common-mode offset on the outputs. The reference branch of the common-mode amplifier
   now carries the same diode load as its output branch, so that the two branches match.
 
+Core, revision 2
+----------------
+
+The core holds both quads in the isolated p-well on VCM, the input pair, its tail and the first-stage
+loads. Every matched device is built from repeated units that a common-centroid layout can place, and
+each group has a dummy at each end.
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - units
+     - reason
+   * - MRC1
+     - four a device, W=1.4 L=12, ABCD DCBA
+     - G1 = 48 to 56 uS at maximum gain at tt (R_MRC1 = 2/G1, 36 to 42 kOhm differential), R_in 5.1 to 6.7 kOhm
+   * - MRC2
+     - four stacks a device, eight segments of W=1 L=6.72 each
+     - K1/K2 = 6.6 at x = 0
+   * - input pair
+     - 16 a side, pfet_01v8 W=750 L=1
+     - 12,000 um2 a side for offset, gm/ID near 22
+   * - loads
+     - 18 a side, nfet_01v8 W=2.5 L=20 at 0.5 uA, 27.8 kOhm shared degeneration
+     - offset and flicker noise
+   * - trim
+     - one load unit a side at 1 uA on its own 252 kOhm
+     - copies the common-mode amplifier's diode
+   * - start-up pull-up
+     - four W=0.42 L=20 PMOS in series a side, gate on VBP
+     - about 20 nA into O1P and O1N
+
+The inner diffusions of an MRC2 stack are uncontacted and 0.21 um long, and each segment is given half of
+one (ad = 0.105 W, pd = 0.21). The contacted ends keep ad = 0.29 W.
+
+We set K1/K2 to 6.6 rather than 7.3. The gain control runs x from -0.5 to +0.65, so mid volume sits near
+x = +0.06 in the core bench and +0.1 in the whole amplifier, which adds 1.0 to 1.7 dB. At K1/K2 = 7.5 the
+whole amplifier gave 17.7 dB at 1 kHz and tt with the tail that tracks Vov. At 6.6 the tone bench reads
+16.6 dB there, and 15.6 dB with the fixed gain-control tail, whose x is +0.04 at mid volume.
+
+Results
+~~~~~~~
+
+The fixed-tail column comes from ``signoff sim signoff/preamp.toml BENCH --corner CORNER`` with the gain
+control whose tail is fixed. The other column comes from the same decks and core, run outside signoff with
+the gain control whose tail tracks Vov (D near 0.36 Vov). There the loop and core decks carry that gain
+control's ports.
+
+.. list-table::
+   :header-rows: 1
+
+   * - figure
+     - fixed tail (tt, ss_cold, ff_hot)
+     - tail tracking Vov (tt, ss_cold, ff_hot)
+   * - tone.gain_db
+     - 15.55, 15.92, 15.11
+     - 16.61, 16.75, 16.38
+   * - quad.hd3_db
+     - -61.9, -56.7, -66.4
+     - -61.8, -57.6, -65.9
+   * - thd.thd_db
+     - -65.2, -59.5, -70.9
+     - -64.4, -60.4, -69.3
+   * - noise.vn_in_uvrms
+     - 6.82, 3.40, 13.24
+     - 5.58, 5.23, 6.65
+   * - loop.pm_dm_deg
+     - 86.7, 87.3, 87.7
+     - 86.0, 88.4, 84.4
+   * - loop.pm_cm_deg
+     - 82.0, 88.9, 83.4
+     - 84.8, 90.9, 87.1
+   * - core.noise_gain_max
+     - 3.98, 2.18, 6.49
+     - 3.25, 3.36, 3.25
+   * - core.noise_gain_mid
+     - 7.28, 4.34, 11.38
+     - 5.73, 5.93, 5.73
+   * - vc_sweep.droop_8k_db
+     - 0.50, 0.30, 0.98
+     - 0.37, 0.77, 0.30
+
+With the fixed tail, D does not follow Vov. At ff_hot r1 reaches 5.5 at maximum gain, which breaks the noise
+row and both noise-gain rows, and at ss_cold D is 0.26 V against a Vov near 0.6 V, which leaves the quad at
+-56.7 dB. Both recover with the tail that tracks Vov. The quad bench reads the gate levels from the whole
+amplifier at mid volume, so its figure follows the gain control and VCM (0.49 V at ss_cold).
+
+The OTA's noise at its own input is 1.0, 1.04 and 1.14 uVrms at tt, ss_cold and ff_hot. We take it from the
+per-device contributions of a .noise run at maximum volume (pair, loads, degeneration, trim and output
+stage), divided by the noise gain and by the source loss (R_in + 1 kOhm)/R_in. No bench prints it, because
+the summing nodes are inside the core and the noise gain cannot be measured from the ports.
+
+MRC2 linearity
+~~~~~~~~~~~~~~
+
+A quad alone at ss_cold, VCM = 0.49 V and D = 0.19 V gives -57.1 dB with segments of L=3.36, -57.4 dB at
+L=6.72 and -57.6 dB at L=10.1 (W=1, eight segments). At equal W/L a wider segment is worse (W/L = 0.25 gives
+-57.6 dB at W=1 and -55.5 dB at W=4, with VCM = 0.45 V and D = 0.31 Vov), and a segment W/L of 0.5 costs
+2 dB. MRC2 therefore uses four stacks a device of narrow, long segments.
+
+Offset
+~~~~~~
+
+The input-referred offset is the OTA's offset times the noise gain, times the source loss. At minimum
+volume that product is 16.8 with the tail that tracks Vov (x = -0.54) and 22.8 with the fixed tail
+(x = -0.60). A small-signal split at minimum volume, with the tail that tracks Vov, gives:
+
+.. list-table::
+   :header-rows: 1
+
+   * - group
+     - share of the variance
+   * - input pair
+     - 89.6 %
+   * - load degeneration resistors
+     - 5.6 %
+   * - load units
+     - 3.8 %
+   * - trim units
+     - 0.7 %
+   * - output stage and pull-up
+     - 0.3 %
+
+The quads add nothing while INP, INN and the outputs sit at one common mode. Three attempts were made on
+the pair area, each with the offset bench at 50 samples (``signoff sim signoff/preamp.toml offset --corner
+tt``) and with the same 50 seeds on the gain control whose tail tracks Vov.
+
+.. list-table::
+   :header-rows: 1
+
+   * - attempt
+     - pair a side
+     - fixed tail (min, mid, max volume, mV)
+     - tail tracking Vov (min, mid, max volume, mV)
+   * - 1
+     - 8,480 um2 (16 x W=530)
+     - 1.87, 0.66, 0.36
+     - 1.28, 0.49, 0.27
+   * - 2
+     - 12,000 um2 (16 x W=750)
+     - 1.59, 0.56, 0.30
+     - 1.08, 0.41, 0.23
+   * - 3
+     - 14,000 um2 (16 x W=875)
+     - 1.48, 0.52, 0.28
+     - 1.00, 0.38, 0.22
+
+We keep attempt 2. With the fixed tail, offset_min_volume stays missed at 1.59 mV. With the tail that tracks
+Vov it holds, and the small-signal split predicts 1.34 mV, so these 50 samples draw about 20 % below the
+expected sigma. Attempt 3 holds both ways, but the pair then takes about 0.05 mm2 with its finger overhead,
+against a core budget of 0.06 mm2.
+
+Failures met
+~~~~~~~~~~~~
+
+- A pair at L=2 settled at ss_cold with the outputs at VDD, the summing nodes at 1.17 V and the pair off,
+  because its threshold exceeded the 0.45 V left between VDD and the summing nodes. At L=1 the operating
+  point was right.
+- With the trim device on the loads' degeneration resistor and strong degeneration (gm R near 4), 5 and 6 of
+  the 50 offset samples read 40 to 310 mV with the outputs at VDD. The loads took back the current that the
+  trim gave up, so the common-mode loop had almost no authority, and a 2 % error of the replica tail used it
+  up. Each trim device now has its own resistor.
+- With the trim on its own resistor, the operating point at ss_cold settled in the state of the first item
+  (pair off, O1P left floating between leakage currents). About 20 nA from VDD into O1P and O1N moves it, and
+  the operating point is now right at every corner, also when started from the latched voltages.
+- An ngspice run without the signoff start-up file gave a sane offset for a sample that signoff saw latched,
+  because the default compatibility mode took another path to the operating point. Runs outside signoff must
+  use its start-up file, which sets ngbehavior=hsa.
+
 THD at 0.6 Vpp (row missed)
 ---------------------------
 
