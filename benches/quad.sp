@@ -3,12 +3,14 @@ anolevel MRC2 quad alone, 0.15 V per side at the mid-volume gate levels
 vsig sig 0 dc 0
 vpd pd 0 0
 .include $ROOT/benches/microphone.inc
-.options reltol=1e-6
 
 * QUAD UNDER TEST
 * A second core whose input quad, pair and loads are held quiet: INP, INN and the summing nodes all sit
-* at VCM, so the currents into the summing-node sources are those of MRC2 alone.
+* at VCM, so the currents into the summing-node sources are those of MRC2 alone. Its first-stage outputs
+* are held too, because left open they made the operating point fall back to a transient one.
 xquad vdd 0 quad_inp quad_inn quad_outp quad_outn quad_v1 quad_v2 quad_body quad_vbp quad_vcmfb quad_o1p quad_o1n anolevel_core
+vquad_o1p quad_o1p 0 0.7
+vquad_o1n quad_o1n 0 0.7
 vquad_inp quad_inp 0 0.45
 vquad_inn quad_inn 0 0.45
 vquad_sump xquad.sump 0 0.45
@@ -48,6 +50,8 @@ alter vquad_vbp dc = $&tail_gate
 alter vquad_vcmfb dc = $&trim_gate
 alter @vquad_outp[sin] = [ $&common 0.15 1k ]
 alter @vquad_outn[sin] = [ $&common -0.15 1k ]
+* a tight tolerance for the -60 dB harmonic, after the operating point
+option reltol=1e-5
 save vquad_sump#branch vquad_sumn#branch
 tran 1u 3m 0 1u
 let current = i(vquad_sump) - i(vquad_sumn)

@@ -119,8 +119,8 @@ control's ports.
      - 15.55, 15.92, 15.11
      - 16.61, 16.75, 16.38
    * - quad.hd3_db
-     - -61.9, -56.7, -66.4
-     - -61.8, -57.6, -65.9
+     - -61.9, -56.2, -66.4
+     - -61.8, -57.5, -65.6
    * - thd.thd_db
      - -65.2, -59.5, -70.9
      - -64.4, -60.4, -69.3
@@ -144,9 +144,11 @@ control's ports.
      - 0.37, 0.77, 0.30
 
 With the fixed tail, D does not follow Vov. At ff_hot r1 reaches 5.5 at maximum gain, which breaks the noise
-row and both noise-gain rows, and at ss_cold D is 0.26 V against a Vov near 0.6 V, which leaves the quad at
--56.7 dB. Both recover with the tail that tracks Vov. The quad bench reads the gate levels from the whole
-amplifier at mid volume, so its figure follows the gain control and VCM (0.49 V at ss_cold).
+row and both noise-gain rows, and at ss_cold D is 0.27 V against a Vov near 0.6 V, which leaves the quad at
+-56.2 dB. Both recover with the tail that tracks Vov. The quad bench reads the gate levels from the whole
+amplifier at mid volume, so its figure follows the gain control and VCM (0.49 V at ss_cold). Those levels
+also move with the envelope node's DC state. With the tail that tracks Vov, the same core gave D = 0.202 V
+at ss_cold in the first version of this bench and 0.188 V in the present one (-57.6 and -57.5 dB).
 
 The OTA's noise at its own input is 1.0, 1.04 and 1.14 uVrms at tt, ss_cold and ff_hot. We take it from the
 per-device contributions of a .noise run at maximum volume (pair, loads, degeneration, trim and output
@@ -226,6 +228,10 @@ Failures met
 - With the trim on its own resistor, the operating point at ss_cold settled in the state of the first item
   (pair off, O1P left floating between leakage currents). About 20 nA from VDD into O1P and O1N moves it, and
   the operating point is now right at every corner, also when started from the latched voltages.
+- The first quad bench set reltol=1e-6 for the whole deck and left the second core's first-stage outputs
+  open. Its operating point fell back to a transient one at ss_cold and ff_hot, and at ss_cold that state
+  had VCM 17 mV low, which read -56.7 dB instead of -56.2 dB. The bench now holds O1P and O1N of the second
+  core and tightens the tolerance (1e-5, with the same figures as 1e-6) only after the operating point.
 - An ngspice run without the signoff start-up file gave a sane offset for a sample that signoff saw latched,
   because the default compatibility mode took another path to the operating point. Runs outside signoff must
   use its start-up file, which sets ngbehavior=hsa.
