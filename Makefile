@@ -1,11 +1,14 @@
 CONFIG := signoff/preamp.toml
-BENCHES := tone noise thd vc_sweep limit offset wakeup power pd loop core leakage
+CONFIGS := signoff/core.toml signoff/preamp.toml
+LAYOUT := build/gds/anolevel_core.gds
+PYTHON_EXE ?= python3
+BENCHES := tone noise thd quad vc_sweep limit offset wakeup power pd loop core startup leakage
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: sim sim-runs test pytest signoff gmid clean FORCE
+.PHONY: sim sim-runs test pytest layout layout-png signoff gmid crossings clean FORCE
 
-sim:
+sim: layout
 	$(MAKE) --no-print-directory -j$(JOBS) sim-runs
 	@$(PYTHON) tools/results.py --sim build/signoff $(BENCHES)
 
@@ -16,15 +19,26 @@ build/sim/%.log: FORCE
 	@echo "sim $* at tt"
 	@signoff sim $(CONFIG) $* --corner tt > $@ 2>&1 || { cat $@; false; }
 
-test: pytest signoff
+test: pytest layout signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
+layout: $(LAYOUT)
+
+$(LAYOUT): layout/anolevel_core.py
+	$(PYTHON) layout/anolevel_core.py $@
+
+layout-png: $(LAYOUT)
+	$(PYTHON_EXE) tools/layout_png.py $(LAYOUT) doc/anolevel_core.png
+
 signoff:
-	signoff run $(CONFIG)
+	status=0; for config in $(CONFIGS); do signoff run $$config || status=1; done; exit $$status
+
+crossings:
+	$(PYTHON) tools/crossings.py --jobs $(JOBS)
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py --pdk-root $(PDK_ROOT) --out gmid

@@ -296,15 +296,4 @@ XBIAS_DIODE_2 BIAS BIAS BIAS_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.7
 XBIAS_DIODE_3 BIAS BIAS BIAS_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XBIAS_DIODE_4 BIAS BIAS BIAS_DEGEN VSS sky130_fd_pr__nfet_01v8 w=2.5 l=20 ad=0.725 as=0.725 pd=5.58 ps=5.58
 XBIAS_DEGEN BIAS_DEGEN VSS VSS sky130_fd_pr__res_high_po w=1 l=387 ; 0.25 V at 2 uA, as the loads
-
-* WIRE LOADS (estimated)
-CWIRE_SUMP SUMP VSS 30f
-CWIRE_SUMN SUMN VSS 30f
-CWIRE_TAIL TAIL VSS 20f
-CWIRE_BIAS BIAS VSS 10f
-CWIRE_REPLICA REPLICA_TAIL VSS 5f
-CWIRE_O1P O1P VSS 20f
-CWIRE_O1N O1N VSS 20f
-CWIRE_DEGEN_P DEGEN_P VSS 5f
-CWIRE_DEGEN_N DEGEN_N VSS 5f
 .ends anolevel_core

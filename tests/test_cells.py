@@ -56,9 +56,16 @@ def test_leaf_holds_kit_devices_only(cell):
             assert {"w", "l", "ad", "as", "pd", "ps"} <= parameters, f"{cell}: {words[0]} lacks junctions"
 
 
+DRAWN = ["anolevel_core"]
+
+
 @pytest.mark.parametrize("cell", LEAVES)
-def test_leaf_has_wire_loads(cell):
-    assert WIRE_LOADS in (ROOT / "cells" / f"{cell}.spice").read_text()
+def test_wire_loads_only_on_undrawn_leaves(cell):
+    text = (ROOT / "cells" / f"{cell}.spice").read_text()
+    if cell in DRAWN:
+        assert WIRE_LOADS not in text, f"{cell} is drawn: its extraction carries the wiring"
+    else:
+        assert WIRE_LOADS in text
 
 
 def test_top_only_wires_leaves():
