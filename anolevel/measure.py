@@ -63,6 +63,17 @@ def harmonics(time, value, frequency, cycles, count=10, points_per_cycle=256):
     return np.abs(spectrum[[cycles * order for order in range(1, count + 1)]])
 
 
+def cycle_mean(time, value, frequency, cycles, points_per_cycle=256):
+    """Mean of a record over its last whole cycles."""
+    time, value = _checked_record(time, value)
+    span = cycles / frequency
+    if cycles < 1 or time[-1] - time[0] < span * (1 - 1e-9):
+        raise MeasureError(f"record of {time[-1] - time[0]:.3g} s is shorter than {cycles} cycles")
+    samples = int(cycles * points_per_cycle)
+    grid = time[-1] - span + np.arange(samples) * (span / samples)
+    return float(np.mean(np.interp(grid, time, value)))
+
+
 def thd_db(time, value, frequency, cycles, count=10):
     """Total harmonic distortion, harmonics 2 to count, in dB of the fundamental."""
     levels = harmonics(time, value, frequency, cycles, count)
@@ -180,6 +191,46 @@ def middlebrook(voltage_ratio, current_ratio):
     tv = np.asarray(voltage_ratio, dtype=complex)
     ti = np.asarray(current_ratio, dtype=complex)
     return (tv * ti - 1) / (tv + ti + 2)
+
+
+def _checked_response(frequency, response):
+    frequency = np.asarray(frequency, dtype=float)
+    response = np.asarray(response, dtype=complex)
+    if frequency.ndim != 1 or frequency.size < 2 or frequency.shape != response.shape:
+        raise MeasureError("frequency and response must be equal 1-D records")
+    if not (np.all(np.isfinite(frequency)) and np.all(np.isfinite(response))):
+        raise MeasureError("response record holds NaN or infinity")
+    if frequency[0] <= 0 or np.any(np.diff(frequency) <= 0):
+        raise MeasureError("frequency must be positive and rise")
+    return frequency, response
+
+
+def level_db(frequency, response, at):
+    """Magnitude in dB of a response at one frequency, interpolated in log frequency."""
+    frequency, response = _checked_response(frequency, response)
+    if not frequency[0] <= at <= frequency[-1]:
+        raise MeasureError(f"{at:g} Hz lies outside the record")
+    magnitude = np.abs(response)
+    if np.any(magnitude <= 0):
+        raise MeasureError("response has a zero magnitude")
+    return float(np.interp(math.log(at), np.log(frequency), 20 * np.log10(magnitude)))
+
+
+def open_loop(frequency, response, at=1e3, single_pole=1e5):
+    """Gain in dB at a frequency, and the gain-bandwidth product read at a frequency in the one-pole stretch."""
+    frequency, response = _checked_response(frequency, response)
+    if response[0].real <= 0:
+        raise MeasureError("open-loop gain is not positive at low frequency")
+    bandwidth = 10 ** (level_db(frequency, response, single_pole) / 20) * single_pole
+    return level_db(frequency, response, at), bandwidth
+
+
+def worst_open_loop(records):
+    """Lowest gain and lowest gain-bandwidth product over several (frequency, response) records."""
+    figures = [open_loop(frequency, response) for frequency, response in records]
+    if not figures:
+        raise MeasureError("no open-loop record")
+    return min(gain for gain, _ in figures), min(bandwidth for _, bandwidth in figures)
 
 
 def phase_margin(frequency, loop_gain):

@@ -1,4 +1,4 @@
-anolevel loop gains at minimum volume: differential and common mode
+anolevel loop gains at minimum volume, and the OTA's open-loop gain at both ends of the volume range
 .param volume=-1 knee=0.25
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
@@ -7,7 +7,7 @@ vvth vth 0 {0.45 + knee}
 vpd pd 0 0
 
 * MICROPHONE
-vsig sig 0 dc 0
+vsig sig 0 dc 0 ac 0
 esp mp 0 sig 0 0.5
 esn mn 0 sig 0 -0.5
 rsp mp cp 1k
@@ -18,7 +18,7 @@ ccn cn inn 1u
 * AMPLIFIER, OPENED AT O1P/O1N
 xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
-xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb anolevel_output_stage
+xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage
 xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
 xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn anolevel_peak_detector
 clp outp 0 5p
@@ -75,6 +75,24 @@ let ti = -current / (current + 1)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata cm_current.dat ti_re ti_im
+
+* OTA open-loop gain under the quads' load, at minimum and maximum volume
+alter @iinjp[acmag] = 0
+alter @iinjn[acmag] = 0
+alter @vsig[acmag] = 1
+ac dec 20 10 100meg
+let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
+let ota_re = real(ota)
+let ota_im = imag(ota)
+wrdata ota_min.dat ota_re ota_im
+alterparam volume=1
+reset
+alter @vsig[acmag] = 1
+ac dec 20 10 100meg
+let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
+let ota_re = real(ota)
+let ota_im = imag(ota)
+wrdata ota_max.dat ota_re ota_im
 
 .endc
 .end

@@ -45,10 +45,12 @@ def thd():
 
 
 def tone():
-    table = measure.read_table(FOLDER / "tone.dat", ["time", "vod", "v(sig)"])
+    table = measure.read_table(FOLDER / "tone.dat", ["time", "vod", "v(sig)", "common"])
     output = measure.harmonics(table["time"], table["vod"], 1e3, cycles=4, count=1)[0]
     source = measure.harmonics(table["time"], table["v(sig)"], 1e3, cycles=4, count=1)[0]
-    return {"gain_db": 20 * math.log10(output / source), "knee_margin_db": knee_margin_db(output)}
+    common = measure.cycle_mean(table["time"], table["common"], 1e3, cycles=4)
+    return {"gain_db": 20 * math.log10(output / source), "knee_margin_db": knee_margin_db(output),
+            "cm_error_mv": common * 1e3}
 
 
 def wakeup(release=200e-6, delay=500e-6):
@@ -90,12 +92,21 @@ def loop_gain(name):
     return measure.phase_margin(voltage["frequency"], gain)
 
 
+def open_loop(name):
+    table = measure.read_table(FOLDER / f"ota_{name}.dat", ["frequency", "ota_re", "ota_im"])
+    return table["frequency"], table["ota_re"] + 1j * table["ota_im"]
+
+
 def loop():
     figures = {}
     for name in ("dm", "cm"):
         crossing, margin = loop_gain(name)
         figures[f"pm_{name}_deg"] = margin
         figures[f"ugf_{name}_mhz"] = crossing / 1e6
+    # GBW is read at 100 kHz: the quads' feedthrough flattens the response near 1 MHz.
+    gain, bandwidth = measure.worst_open_loop([open_loop("min"), open_loop("max")])
+    figures["ota_gain_1k_db"] = gain
+    figures["ota_gbw_mhz"] = bandwidth / 1e6
     return figures
 
 

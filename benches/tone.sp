@@ -11,9 +11,10 @@ set wr_vecnames
 op
 let knee_level = v(vth) - v(xdut.vcm)
 echo "$&knee_level" > knee.txt
-save outp outn sig
+save outp outn sig xdut.vcm
 tran 2u 8m 0 2u
 let vod = v(outp) - v(outn)
-wrdata tone.dat vod v(sig)
+let common = (v(outp) + v(outn)) / 2 - v(xdut.vcm)
+wrdata tone.dat vod v(sig) common
 .endc
 .end

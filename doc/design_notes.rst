@@ -88,3 +88,73 @@ Peak detector leakage (row missed)
 The env_leakage row (at most 3.5 pA, a tenth of I_REL) reads 4.78 pA at ff_hot. The stacked discharge switch
 is no longer the main path. The junctions of the envelope followers, the bleed stack and the switch on ENV add
 up to the rest. Smaller drain areas on ENV are the next step, and they come with the drawn layout.
+
+Output stage (revision 2)
+-------------------------
+
+The second stage runs 42 uA a side into the feedback quad, with 2 pF Miller capacitors. The common-mode
+loop senses the outputs through 2.5 MOhm a side, integrates the error against VCM in a 15 nA
+transconductor and steers two degenerated sinks on the first-stage outputs (ports TRIMP and TRIMN). The
+first-stage trim in the core is held off through VCMFB.
+
+- The skeleton's common-mode amplifier sat 59 mV low at ss_cold. Its diode load turned the error into trim
+  current at no more than the trim current over 2nU_T, and the core's load replica was 18 % short at
+  ss_cold, so the pair ran out of range. The integrating loop now leaves under 1 mV at every corner.
+- The open-loop gain at 1 kHz was 67 dB. With 12 pF of Miller capacitance the GBW was 2.2 MHz, so 1 kHz
+  already lay on the one-pole slope. At 2 pF the GBW is 12 to 16 MHz, and the gain then rested on the DC
+  gain at ff_hot (74 dB at maximum volume). The driver current went from 24 to 42 uA a side, which puts
+  the supply at 120 uA at tt, over the 110 uA budget and well inside the power row.
+- With the core's trim device steering the common mode, its current rose above 2 uA at ff_hot, the
+  device entered triode and the open-loop gain fell by 3 dB. Long degenerated sinks in this block took
+  over, and the trim device is held off.
+- Sinks on O1P and O1N inside the block sat on the output-stage side of the loop bench's break, so the
+  bench could not open the common-mode loop. They now hang on their own ports, which the top level ties
+  to O1P and O1N and the loop bench ties to the first-stage side.
+- A common-mode lead taken from the outputs straight to the sink gates was positive feedback. The lead
+  now enters the integrator, whose output turns the sinks down through a PMOS steer.
+- ss_cold has a second operating point with the outputs near VDD, because the input pair's tail has only
+  0.17 V there and a rising common mode cuts the pair off. The operating point of vc_sweep, thd and noise
+  at maximum volume fell back to a transient one and landed on it. A bleed of 0.5 uA into each first-stage
+  output and two weak lvt followers that conduct only with the integrator at its top remove that point.
+  Fresh operating points at five volumes now converge at every corner (a bleed of 0.25 uA did not).
+- An early integrator with a resistor zero and no bleed relaxed between the rails with a period near 1 ms
+  from a start with the outputs at VDD. With the lead capacitors and the bleed the outputs settle within
+  1 ms from that start at every corner.
+- The steer and the release followers drew 1.07 uA from VDD at ff_hot in power-down and pulled VCM down by
+  0.19 V through the keepers and the quads. They now hang on a switch that VBP opens in power-down; the pd
+  bench reads 0.66 nA at ff_hot.
+
+.. list-table:: Output stage rows on the schematic
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - ota_gain_1k (dB, at least 75)
+     - 78.7
+     - 79.4
+     - 75.8
+   * - ota_gbw (MHz, at least 2)
+     - 14.7
+     - 12.5
+     - 16.5
+   * - pm_diff (deg, at least 55)
+     - 71.2
+     - 65.2
+     - 76.2
+   * - pm_cm (deg, at least 55)
+     - 85.5
+     - 67.4
+     - 85.8
+   * - output_common_mode (mV, within 10)
+     - -0.21
+     - -0.64
+     - -0.16
+   * - audio_band (dB, at most 1)
+     - 0.02
+     - 0.01
+     - 0.04
+
+With 13 pF added on each summing node, as a stand-in for the larger input pair, pm_diff reads 58.3, 51.1
+and 65.5 deg at tt, ss_cold and ff_hot, so a larger pair will need its summing-node pole placed with care.

@@ -33,6 +33,22 @@ def test_thd_of_clean_sine_is_low():
     assert measure.thd_db(time, wave, 1e3, cycles=4) < -80
 
 
+def test_cycle_mean_of_offset_sine():
+    time, wave = sine()
+    assert measure.cycle_mean(time, wave + 0.012, 1e3, cycles=4) == pytest.approx(0.012, abs=1e-5)
+    assert measure.cycle_mean(time, wave - 0.012, 1e3, cycles=4) == pytest.approx(-0.012, abs=1e-5)
+
+
+def test_cycle_mean_needs_whole_cycles():
+    time, wave = sine(cycles=2)
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, wave, 1e3, cycles=4)
+    time, wave = sine()
+    wave[3] = np.inf
+    with pytest.raises(measure.MeasureError):
+        measure.cycle_mean(time, wave, 1e3, cycles=4)
+
+
 def test_short_record_fails():
     time, wave = sine(cycles=2)
     with pytest.raises(measure.MeasureError):
@@ -145,6 +161,41 @@ def test_middlebrook_recovers_a_loaded_loop():
     tv = -gain + source / load
     ti = load * (1 - gain) / source
     assert measure.middlebrook(tv, ti) == pytest.approx(-gain * load / (load + source))
+
+
+def one_pole(dc_gain, pole, frequency):
+    return dc_gain / (1 + 1j * frequency / pole)
+
+
+def test_open_loop_of_one_pole_amplifier():
+    frequency = np.logspace(1, 8, 141)
+    gain, bandwidth = measure.open_loop(frequency, one_pole(1e5, 100.0, frequency))
+    assert gain == pytest.approx(20 * math.log10(1e5 / math.sqrt(1 + 100)), abs=0.05)
+    assert bandwidth == pytest.approx(1e7, rel=0.01)
+
+
+def test_open_loop_takes_the_worse_record_in_either_order():
+    frequency = np.logspace(1, 8, 141)
+    strong = (frequency, one_pole(1e5, 100.0, frequency))
+    weak = (frequency, one_pole(3e4, 150.0, frequency))
+    for records in ([strong, weak], [weak, strong]):
+        gain, bandwidth = measure.worst_open_loop(records)
+        assert gain == pytest.approx(20 * math.log10(3e4 / math.sqrt(1 + (1e3 / 150) ** 2)), abs=0.05)
+        assert bandwidth == pytest.approx(4.5e6, rel=0.01)
+
+
+def test_open_loop_rejects_inverted_missing_or_short_records():
+    frequency = np.logspace(1, 8, 141)
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(frequency, -one_pole(1e5, 100.0, frequency))
+    with pytest.raises(measure.MeasureError):
+        measure.worst_open_loop([])
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(frequency[:40], one_pole(1e5, 100.0, frequency[:40]))
+    broken = one_pole(1e5, 100.0, frequency)
+    broken[5] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.open_loop(frequency, broken)
 
 
 def test_phase_margin_of_two_pole_loop():
