@@ -164,6 +164,22 @@ def find_knee(compression_db, low, high, target_db=1.0, steps=8):
     return math.sqrt(low * high)
 
 
+def log_interpolate(points, at):
+    """Value at an abscissa, interpolated linearly in log abscissa between the nearest points on either side."""
+    points = sorted((float(x), float(y)) for x, y in points)
+    if any(x <= 0 or not (math.isfinite(x) and math.isfinite(y)) for x, y in points):
+        raise MeasureError("points must have positive abscissae and finite values")
+    below = [point for point in points if point[0] <= at]
+    above = [point for point in points if point[0] >= at]
+    if not below or not above:
+        raise MeasureError(f"{at:.4g} is not bracketed by the points")
+    (x1, y1), (x2, y2) = below[-1], above[0]
+    if x1 == x2:
+        return y1
+    share = math.log(at / x1) / math.log(x2 / x1)
+    return y1 + share * (y2 - y1)
+
+
 # NOISE
 
 def integrated_noise(frequency, density, low, high):

@@ -5,10 +5,11 @@ vbn vbn 0 0
 vpd pd 0 0
 vpdb pdb 0 {vdd}
 vmid vmid 0 {vdd / 2}
-vth vth 0 0.7
+vcm vcm 0 0.45
+vth vth 0 0.25
 voutp outp 0 0
 voutn outn 0 0
-xpeak vdd 0 outp outn vth vmid e pd pdb vbp vbn anolevel_peak_detector
+xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn knee knee anolevel_peak_detector
 venv xpeak.env 0 0.45
 
 .control

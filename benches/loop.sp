@@ -3,7 +3,7 @@ anolevel loop gains at minimum volume, and the OTA's open-loop gain at both ends
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
 vvc vc 0 {vdd * (0.5 + volume / 6)}
-vvth vth 0 {0.45 + knee}
+vvth vth 0 {knee}
 vpd pd 0 0
 
 * MICROPHONE
@@ -20,7 +20,7 @@ xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
 xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage
 xgain vdd 0 vc vmid e vcm v1 v2 vbn pd pdb anolevel_gain_control
-xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn anolevel_peak_detector
+xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn knee_drive knee_gate anolevel_peak_detector
 clp outp 0 5p
 cln outn 0 5p
 
@@ -29,6 +29,8 @@ vinjp o1p_stage o1p dc 0 ac 0
 vinjn o1n_stage o1n dc 0 ac 0
 iinjp 0 o1p_stage dc 0 ac 0
 iinjn 0 o1n_stage dc 0 ac 0
+vinjk knee_gate knee_drive dc 0 ac 0
+iinjk 0 knee_gate dc 0 ac 0
 
 .control
 set num_threads=1
@@ -76,9 +78,26 @@ let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata cm_current.dat ti_re ti_im
 
-* OTA open-loop gain under the quads' load, at minimum and maximum volume
+* knee reference
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
+alter @vinjk[acmag] = 1
+ac dec 20 10 100meg
+let tv = -v(knee_drive) / v(knee_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata knee_voltage.dat tv_re tv_im
+alter @vinjk[acmag] = 0
+alter @iinjk[acmag] = 1
+ac dec 20 10 100meg
+let current = -i(vinjk)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata knee_current.dat ti_re ti_im
+
+* OTA open-loop gain under the quads' load, at minimum and maximum volume
+alter @iinjk[acmag] = 0
 alter @vsig[acmag] = 1
 ac dec 20 10 100meg
 let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
@@ -93,6 +112,8 @@ let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
 let ota_re = real(ota)
 let ota_im = imag(ota)
 wrdata ota_max.dat ota_re ota_im
+alterparam volume=-1
+reset
 
 .endc
 .end

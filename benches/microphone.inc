@@ -2,7 +2,7 @@
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
 vvc vc 0 {vdd * (0.5 + volume / 6)}
-vvth vth 0 {0.45 + knee}
+vvth vth 0 {knee}
 
 * MICROPHONE
 esp mp 0 sig 0 0.5

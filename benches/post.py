@@ -20,7 +20,7 @@ def knee_level():
     except (OSError, IndexError, ValueError):
         raise measure.MeasureError(f"{path}: no knee level") from None
     if level <= 0:
-        raise measure.MeasureError(f"knee level {level:.3g} V is not above VCM")
+        raise measure.MeasureError(f"VTH of {level:.3g} V is not positive")
     return level
 
 
@@ -99,7 +99,7 @@ def open_loop(name):
 
 def loop():
     figures = {}
-    for name in ("dm", "cm"):
+    for name in ("dm", "cm", "knee"):
         crossing, margin = loop_gain(name)
         figures[f"pm_{name}_deg"] = margin
         figures[f"ugf_{name}_mhz"] = crossing / 1e6

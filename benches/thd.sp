@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let knee_level = v(vth) - v(xdut.vcm)
+let knee_level = v(vth)
 echo "$&knee_level" > knee.txt
 ac lin 1 1k 1k
 let gain = abs(v(outp) - v(outn))

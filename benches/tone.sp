@@ -9,7 +9,7 @@ set num_threads=1
 set wr_singlescale
 set wr_vecnames
 op
-let knee_level = v(vth) - v(xdut.vcm)
+let knee_level = v(vth)
 echo "$&knee_level" > knee.txt
 save outp outn sig xdut.vcm
 tran 2u 8m 0 2u

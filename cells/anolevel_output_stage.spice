@@ -173,10 +173,14 @@ XCORE_TRIM_OFF VCMFB VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 * With the output common mode high the input pair is cut off and the first-stage loads
 * can hold O1 low, a second operating point that ss_cold reaches. The bleed keeps a
 * current into O1 there, and the release followers conduct only with INTEGRAL near its top.
-XBLEED_P1 BLEED_P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 2 in series, about 0.5 uA
-XBLEED_P2 TRIMP VBP BLEED_P1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBLEED_N1 BLEED_N1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XBLEED_N2 TRIMN VBP BLEED_N1 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XBLEED_P1 BLEED_P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 in series at four times the width, 1 uA with little 1/f noise
+XBLEED_P2 BLEED_P2 VBP BLEED_P1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_P3 BLEED_P3 VBP BLEED_P2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_P4 TRIMP VBP BLEED_P3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_N1 BLEED_N1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_N2 BLEED_N2 VBP BLEED_N1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_N3 BLEED_N3 VBP BLEED_N2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XBLEED_N4 TRIMN VBP BLEED_N3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XRELEASE_P INT_SUPPLY INTEGRAL TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 XRELEASE_N INT_SUPPLY INTEGRAL TRIMN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 

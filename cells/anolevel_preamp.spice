@@ -3,5 +3,5 @@ xbias VDD VSS IBIAS PD INP INN VCM VMID VBP VBN PDB anolevel_bias
 xcore VDD VSS INP INN OUTP OUTN V1 V2 VCM VBP VCMFB O1P O1N anolevel_core
 xout VDD VSS O1P O1N OUTP OUTN VCM VBP VCMFB O1P O1N anolevel_output_stage
 xgain VDD VSS VC VMID E VCM V1 V2 VBN PD PDB anolevel_gain_control
-xpeak VDD VSS OUTP OUTN VTH VMID E VCM PD PDB VBP VBN anolevel_peak_detector
+xpeak VDD VSS OUTP OUTN VTH VMID E VCM PD PDB VBP VBN KNEE KNEE anolevel_peak_detector
 .ends anolevel_preamp

@@ -99,11 +99,11 @@ first-stage trim in the core is held off through VCMFB.
 
 - The skeleton's common-mode amplifier sat 59 mV low at ss_cold. Its diode load turned the error into trim
   current at no more than the trim current over 2nU_T, and the core's load replica was 18 % short at
-  ss_cold, so the pair ran out of range. The integrating loop now leaves under 1 mV at every corner.
+  ss_cold, so the pair ran out of range. The integrating loop now leaves about 1 mV at every corner.
 - The open-loop gain at 1 kHz was 67 dB. With 12 pF of Miller capacitance the GBW was 2.2 MHz, so 1 kHz
   already lay on the one-pole slope. At 2 pF the GBW is 12 to 16 MHz, and the gain then rested on the DC
   gain at ff_hot (74 dB at maximum volume). The driver current went from 24 to 42 uA a side, which puts
-  the supply at 120 uA at tt, over the 110 uA budget and well inside the power row.
+  the supply at 122 uA at tt, over the 110 uA budget and well inside the power row.
 - With the core's trim device steering the common mode, its current rose above 2 uA at ff_hot, the
   device entered triode and the open-loop gain fell by 3 dB. Long degenerated sinks in this block took
   over, and the trim device is held off.
@@ -114,17 +114,49 @@ first-stage trim in the core is held off through VCMFB.
   now enters the integrator, whose output turns the sinks down through a PMOS steer.
 - ss_cold has a second operating point with the outputs near VDD, because the input pair's tail has only
   0.17 V there and a rising common mode cuts the pair off. The operating point of vc_sweep, thd and noise
-  at maximum volume fell back to a transient one and landed on it. A bleed of 0.5 uA into each first-stage
+  at maximum volume fell back to a transient one and landed on it. A bleed of 1 uA into each first-stage
   output and two weak lvt followers that conduct only with the integrator at its top remove that point.
-  Fresh operating points at five volumes now converge at every corner (a bleed of 0.25 uA did not).
+  With bleeds of 0.25 and 0.5 uA, fresh operating points at some volumes still failed at ss_cold.
+- The bleed as one VBP unit raised the noise at tt from 8.83 to 9.23 uVrms through its 1/f noise. Four
+  units of four times the width in series carry the same current, and the noise reads 8.81 uVrms.
 - An early integrator with a resistor zero and no bleed relaxed between the rails with a period near 1 ms
   from a start with the outputs at VDD. With the lead capacitors and the bleed the outputs settle within
   1 ms from that start at every corner.
 - The steer and the release followers drew 1.07 uA from VDD at ff_hot in power-down and pulled VCM down by
-  0.19 V through the keepers and the quads. They now hang on a switch that VBP opens in power-down; the pd
-  bench reads 0.66 nA at ff_hot.
+  0.19 V through the keepers and the quads. They now hang on a switch that VBP opens in power-down.
 
-.. list-table:: Output stage rows on the schematic
+With 13 pF added on each summing node, as a stand-in for the larger input pair, pm_diff reads 58.3, 51.1
+and 65.5 deg at tt, ss_cold and ff_hot, so a larger pair will need its summing-node pole placed with care.
+
+Peak detector (revision 2)
+--------------------------
+
+The user sets VTH against VSS, and the knee's output peak per side above the output common mode equals
+VTH. An amplifier holds VTH across R1 (1 MOhm to VSS), and a mirror drives VTH/R1 through the matched R2,
+which hangs from a copy of VCM. Two matched PMOS at equal currents shift VCM up and back down, so the copy
+takes the current of R2 while VCM gives none. The replica follower sees VCM + VTH and is bled at three
+times the hold bleed, the followers' current near the crest. The loop leaves the block at KNEE_DRIVE and
+returns at KNEE_GATE, where the loop bench breaks it.
+
+- The first copy of VCM used shifters of W=8 L=8. At ss_cold the pfet threshold near 1 V put their source
+  at 1.59 V, the feed ran out of headroom and the copy sat 95 mV under VCM. At W=120 L=2 the copy and
+  VCM + VTH lie within 2.2 mV at every corner for VTH of 0.2 and 0.3 V.
+- The VTH-to-current path drew 0.55 uA in power-down through R1 and the mirror diode, because the
+  converter's gate floated high. PD and PDB now hold the gate low and the mirror off.
+- env_leakage read 4.78 pA at ff_hot. Of that, 1.49 pA came from the followers' source junctions, 1.96
+  pA from the bleed stack and 1.33 pA from the discharge switch, mostly the off current of the stacks that
+  feeds their inner junctions. The followers now share one source diffusion, the bleed is two devices of
+  W=0.42 L=14 and the discharge switch four of W=0.42 L=15. The bench reads 3.08 pA.
+- A discharge switch of W=0.42 L=20 stopped every operating point converging at ss_cold, so L=15 is
+  used.
+- Cutting the knee search's records from 20 to 12 ms raised the knee error to 0.5 to 0.97 dB, because
+  near the knee the envelope settles with a time constant near 15 ms. The records stay at 20 ms, the
+  search runs at a 10 us step and reads the gain at the knee from its last two trials.
+
+The bleed is about 40 pA at tt, 49 pA at ss_cold and 36 pA at ff_hot, against 39, 35 and 41 pA before,
+so release at ss_cold is about 30 % faster than in revision 1.
+
+.. list-table:: Rows of the output stage and the peak detector on the schematic
    :header-rows: 1
 
    * - row
@@ -134,27 +166,40 @@ first-stage trim in the core is held off through VCMFB.
    * - ota_gain_1k (dB, at least 75)
      - 78.7
      - 79.4
-     - 75.8
+     - 76.2
    * - ota_gbw (MHz, at least 2)
      - 14.7
      - 12.5
      - 16.5
    * - pm_diff (deg, at least 55)
      - 71.2
-     - 65.2
+     - 65.3
      - 76.2
    * - pm_cm (deg, at least 55)
-     - 85.5
-     - 67.4
-     - 85.8
+     - 90.1
+     - 68.0
+     - 91.1
+   * - pm_knee (deg, at least 55)
+     - 86.5
+     - 86.4
+     - 86.5
    * - output_common_mode (mV, within 10)
-     - -0.21
-     - -0.64
-     - -0.16
+     - -0.40
+     - -0.79
+     - -0.34
    * - audio_band (dB, at most 1)
      - 0.02
      - 0.01
      - 0.04
-
-With 13 pF added on each summing node, as a stand-in for the larger input pair, pm_diff reads 58.3, 51.1
-and 65.5 deg at tt, ss_cold and ff_hot, so a larger pair will need its summing-node pole placed with care.
+   * - knee_tracks_vth, VTH 0.20 V (dB, within 1)
+     - 0.19
+     - 0.03
+     - 0.13
+   * - knee_tracks_vth_high, VTH 0.30 V (dB, within 1)
+     - 0.24
+     - 0.09
+     - 0.34
+   * - env_leakage (pA, at most 3.5 at ff_hot)
+     - 1.86
+     - 1.81
+     - 3.08

@@ -132,6 +132,25 @@ def test_knee_not_bracketed_fails():
         measure.find_knee(lambda amplitude: 3.0, 1e-3, 1.0)
 
 
+def test_log_interpolate_between_neighbours_in_any_order():
+    points = [(1.0, 10.0), (100.0, 30.0), (10.0, 20.0), (1000.0, 0.0)]
+    assert measure.log_interpolate(points, math.sqrt(10)) == pytest.approx(15.0)
+    assert measure.log_interpolate(list(reversed(points)), math.sqrt(10)) == pytest.approx(15.0)
+    assert measure.log_interpolate(points, 10.0) == pytest.approx(20.0)
+    assert measure.log_interpolate(points, 10 ** 2.5) == pytest.approx(15.0)
+
+
+def test_log_interpolate_fails_outside_or_on_bad_points():
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate([(1.0, 1.0), (2.0, 2.0)], 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate([], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate([(0.0, 1.0), (2.0, 2.0)], 1.0)
+    with pytest.raises(measure.MeasureError):
+        measure.log_interpolate([(1.0, float("nan")), (2.0, 2.0)], 1.5)
+
+
 # NOISE
 
 def test_white_noise_integrates_to_root_bandwidth():
