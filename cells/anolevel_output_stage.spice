@@ -1,7 +1,7 @@
 .subckt anolevel_output_stage VDD VSS O1P O1N OUTP OUTN VCM VBP VCMFB TRIMP TRIMN
 
 * COMMON SOURCE
-XDRIVER_P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; gm/ID near 14 at 42 uA, keeps O1 near 0.65 V for the first-stage loads
+XDRIVER_P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; gm/ID near 14 at 42 uA, holds O1 near 0.7 V for the first-stage loads
 XDRIVER_N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
 XSOURCE_P_1 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 42 units of 1 uA, gain gm/(quad load) sets the 1 kHz open-loop gain
 XSOURCE_P_2 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -147,7 +147,7 @@ XINT_TURN INT_UP INT_REFERENCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 a
 XINT_UP_DIODE INT_UP INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_SOURCE INTEGRAL INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_HOLD INTEGRAL VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7 pF
-* The outputs fed forward to INTEGRAL give the loop its zero near 15 kHz and cross it
+* The outputs fed forward to INTEGRAL give the loop its zero near 12 kHz and cross it
 * over near 100 kHz. The two plates cancel for differential signals.
 XINT_LEAD_P OUTP INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=20 l=20
@@ -155,7 +155,7 @@ XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * STEER
 * VBP goes to VDD in power-down and opens INT_SUPPLY, so the steer and the release stay off.
 XINT_SUPPLY INT_SUPPLY VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XINT_STEER_DEGEN INT_SUPPLY INT_STEER VSS sky130_fd_pr__res_high_po w=0.35 l=51 ; about 12 uS with the steer
+XINT_STEER_DEGEN INT_SUPPLY INT_STEER VSS sky130_fd_pr__res_high_po w=0.35 l=51 ; about 10 uS with the steer
 XINT_STEER TRIM_GATE INTEGRAL INT_STEER VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide for headroom at ss_cold
 
 * TRIM SINKS
@@ -173,7 +173,7 @@ XCORE_TRIM_OFF VCMFB VDD VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=1 ad=0.1218 as
 * With the output common mode high the input pair is cut off and the first-stage loads
 * can hold O1 low, a second operating point that ss_cold reaches. The bleed keeps a
 * current into O1 there, and the release followers conduct only with INTEGRAL near its top.
-XBLEED_P1 BLEED_P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 in series at four times the width, 1 uA with little 1/f noise
+XBLEED_P1 BLEED_P1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58 ; 4 in series at four times the width, about 0.7 uA with little 1/f noise
 XBLEED_P2 BLEED_P2 VBP BLEED_P1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBLEED_P3 BLEED_P3 VBP BLEED_P2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBLEED_P4 TRIMP VBP BLEED_P3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58

@@ -76,7 +76,7 @@ Xhold3 env VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 Xhold4 env VSS sky130_fd_pr__cap_mim_m3_1 w=79 l=79
 
 * BLEED
-Xbleed1 env release_nbias bleed1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width for little junction on ENV, about 35 pA
+Xbleed1 env release_nbias bleed1 VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum width for little junction on ENV, about 40 pA
 Xbleed2 bleed1 release_nbias VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=14 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * DISCHARGE SWITCH

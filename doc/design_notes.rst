@@ -82,12 +82,12 @@ pending. A lower output common mode helped in a block bench (-46 dB with VCM at 
 a lower swing per quad device (longer MRC2 stacks with a higher VA buffer supply margin) or a linearised
 quad, which belong to the drawn core.
 
-Peak detector leakage (row missed)
+Peak detector leakage (revision 1)
 ----------------------------------
 
 The env_leakage row (at most 3.5 pA, a tenth of I_REL) reads 4.78 pA at ff_hot. The stacked discharge switch
 is no longer the main path. The junctions of the envelope followers, the bleed stack and the switch on ENV add
-up to the rest. Smaller drain areas on ENV are the next step, and they come with the drawn layout.
+up to the rest. Revision 2 meets the row (see Peak detector (revision 2) below).
 
 Output stage (revision 2)
 -------------------------
@@ -114,11 +114,12 @@ first-stage trim in the core is held off through VCMFB.
   now enters the integrator, whose output turns the sinks down through a PMOS steer.
 - ss_cold has a second operating point with the outputs near VDD, because the input pair's tail has only
   0.17 V there and a rising common mode cuts the pair off. The operating point of vc_sweep, thd and noise
-  at maximum volume fell back to a transient one and landed on it. A bleed of 1 uA into each first-stage
-  output and two weak lvt followers that conduct only with the integrator at its top remove that point.
-  With bleeds of 0.25 and 0.5 uA, fresh operating points at some volumes still failed at ss_cold.
+  at maximum volume fell back to a transient one and landed on it. A bleed of about 0.7 uA into each
+  first-stage output and two weak lvt followers that conduct only with the integrator at its top remove
+  that point. With bleeds of 0.25 and 0.5 uA, fresh operating points at some volumes still failed at
+  ss_cold.
 - The bleed as one VBP unit raised the noise at tt from 8.83 to 9.23 uVrms through its 1/f noise. Four
-  units of four times the width in series carry the same current, and the noise reads 8.81 uVrms.
+  units of four times the width in series carry a little less current, and the noise reads 8.81 uVrms.
 - An early integrator with a resistor zero and no bleed relaxed between the rails with a period near 1 ms
   from a start with the outputs at VDD. With the lead capacitors and the bleed the outputs settle within
   1 ms from that start at every corner.
@@ -139,8 +140,9 @@ times the hold bleed, the followers' current near the crest. The loop leaves the
 returns at KNEE_GATE, where the loop bench breaks it.
 
 - The first copy of VCM used shifters of W=8 L=8. At ss_cold the pfet threshold near 1 V put their source
-  at 1.59 V, the feed ran out of headroom and the copy sat 95 mV under VCM. At W=120 L=2 the copy and
-  VCM + VTH lie within 2.2 mV at every corner for VTH of 0.2 and 0.3 V.
+  at 1.59 V, the feed ran out of headroom and the copy sat 95 mV under VCM. At W=160 L=4 the node that
+  drives the replica lies within 7.7 mV of VCM + VTH at every corner for VTH of 0.2 and 0.3 V, the worst
+  at ss_cold and 0.3 V (0.22 dB).
 - The VTH-to-current path drew 0.55 uA in power-down through R1 and the mirror diode, because the
   converter's gate floated high. PD and PDB now hold the gate low and the mirror off.
 - env_leakage read 4.78 pA at ff_hot. Of that, 1.49 pA came from the followers' source junctions, 1.96
