@@ -15,7 +15,7 @@ rsn mn cn 1k
 ccp cp inp 1u
 ccn cn inn 1u
 
-* AMPLIFIER, OPENED AT O1P/O1N
+* AMPLIFIER, OPENED AT O1P/O1N AND KNEE_GATE
 xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
 xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage
