@@ -1,13 +1,13 @@
-anolevel loop gains at minimum volume: differential, common mode and bias loops
+anolevel loop gains at minimum volume, every bias loop, and the OTA's open-loop gain at both ends of the volume range
 .param volume=-1 knee=0.25
 vdd vdd 0 {vdd}
 iref 0 ibias dc 1u
 vvc vc 0 {vdd * (0.5 + volume / 6)}
-vvth vth 0 {0.45 + knee}
+vvth vth 0 {knee}
 vpd pd 0 0
 
 * MICROPHONE
-vsig sig 0 dc 0
+vsig sig 0 dc 0 ac 0
 esp mp 0 sig 0 0.5
 esn mn 0 sig 0 -0.5
 rsp mp cp 1k
@@ -15,12 +15,12 @@ rsn mn cn 1k
 ccp cp inp 1u
 ccn cn inn 1u
 
-* AMPLIFIER, OPENED AT O1P/O1N
+* AMPLIFIER, OPENED AT O1P/O1N, KNEE_GATE AND THE BIAS LOOPS
 xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb copy_drive copy_gate anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
-xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb anolevel_output_stage
+xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage
 xgain vdd 0 vc vmid e ibias v1 v2 vbn tail_drive vbt pd pdb anolevel_gain_control
-xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn anolevel_peak_detector
+xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn knee_drive knee_gate anolevel_peak_detector
 clp outp 0 5p
 cln outn 0 5p
 
@@ -29,6 +29,8 @@ vinjp o1p_stage o1p dc 0 ac 0
 vinjn o1n_stage o1n dc 0 ac 0
 iinjp 0 o1p_stage dc 0 ac 0
 iinjn 0 o1n_stage dc 0 ac 0
+vinjk knee_gate knee_drive dc 0 ac 0
+iinjk 0 knee_gate dc 0 ac 0
 
 * BIAS LOOP INJECTION
 * The overdrive loop opens between its amplifier and the tail gates, the copy loop
@@ -118,6 +120,42 @@ let ti = -current / (current + 1)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata copy_current.dat ti_re ti_im
+
+* knee reference
+alter @iinjc[acmag] = 0
+alter @vinjk[acmag] = 1
+ac dec 20 10 100meg
+let tv = -v(knee_drive) / v(knee_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata knee_voltage.dat tv_re tv_im
+alter @vinjk[acmag] = 0
+alter @iinjk[acmag] = 1
+ac dec 20 10 100meg
+let current = -i(vinjk)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata knee_current.dat ti_re ti_im
+
+* OTA open-loop gain under the quads' load, at minimum and maximum volume
+alter @iinjk[acmag] = 0
+alter @vsig[acmag] = 1
+ac dec 20 10 100meg
+let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
+let ota_re = real(ota)
+let ota_im = imag(ota)
+wrdata ota_min.dat ota_re ota_im
+alterparam volume=1
+reset
+alter @vsig[acmag] = 1
+ac dec 20 10 100meg
+let ota = (v(outp) - v(outn)) / (v(xcore.sump) - v(xcore.sumn))
+let ota_re = real(ota)
+let ota_im = imag(ota)
+wrdata ota_max.dat ota_re ota_im
+alterparam volume=-1
+reset
 
 .endc
 .end
