@@ -1,8 +1,8 @@
 Design notes
 ============
 
-These notes keep each design failure met while building the first cut, with its cause and fix, and each
-recorded attempt at a row that is still missed. Figures name the bench and corner that gave them.
+These notes keep each design failure met while building the amplifier, with its cause and fix, and each
+recorded attempt at a row that was or is still missed. Figures name the bench and corner that gave them.
 
 Bias
 ----
@@ -322,7 +322,32 @@ Failures met
   because the default compatibility mode took another path to the operating point. Runs outside signoff must
   use its start-up file, which sets ngbehavior=hsa.
 
-THD at 0.6 Vpp (row missed)
+Core layout
+-----------
+
+layout/anolevel_core.py draws the core flat, from bottom to top: the degeneration resistors, the loads and
+bias diodes in rows over p-tap strips, the tail and the start-up pull-ups in one n-well on VDD, the input
+pair in eight rows of 2-finger units in its own n-well on TAIL, the replica pair in a third n-well, and the
+two quads side by side in one deep n-well. Each net runs in met2 along a row and reaches a met3 bus beside
+the arrays. The pair rows are ABBA and alternate from row to row, each quad is a column of strips in
+centroid order (MRC1 ABCD DCBA twice, MRC2 likewise in stacks), and every array ends in dummies. The
+drawing is checked with the core configuration (Magic DRC and KLayout's deck, netgen LVS, and the gain of
+the extracted core at every corner).
+
+- The first quad drawing shorted SUMP to SUMN. Both quads had the same strip pitch, so the summing-node
+  stubs of MRC1 and MRC2 met on the shared buses. MRC2 now sits half a pitch off MRC1.
+- Magic flagged every quad strip for LU.2.1 (no p-tap within 15 um in the deep n-well), because the MRC2
+  strips are 55 um long. Each strip now has its own p-tap row on VCM under it, which also ties the dummies.
+- Adjacent poly heads of one net drew their npc boxes 0.25 um apart (npc.2 asks 0.27 um). The npc now
+  reaches 0.15 um past each head, so neighbours merge.
+- Via2 cuts at centres off the 5 nm grid came out 0.195 um wide. Every via and wire centre is now snapped
+  before its edges are placed.
+- Mirrored resistor blocks ran their terminal lines across each other's drops and shorted DEGEN_N to
+  TRIM_N. A terminal line now runs the higher the nearer its resistor is to its bus.
+- The core takes 0.079 mm2 (signoff run of signoff/core.toml), against 0.06 mm2 in the plan's budget. The
+  input pair alone fills 0.038 mm2 at 12,000 um2 a side, which the offset row at minimum volume needed.
+
+THD at 0.6 Vpp (revision 1)
 ---------------------------
 
 The thd row asks for -55 dB at mid volume, and the bench drives 0.66 Vpp differential out. The distortion is mostly third harmonic, and it
@@ -342,6 +367,11 @@ None of the three holds at every corner with headroom left on VA, so the first c
 pending. A lower output common mode helped in a block bench (-46 dB with VCM at 0.424 V). The cures left are
 a lower swing per quad device (longer MRC2 stacks with a higher VA buffer supply margin) or a linearised
 quad, which belong to the drawn core.
+
+Revision 2 of the plan took the other way out: the fixed quad gates went to VDD with D tracking the
+overdrive, MRC2 became eight series segments a stack with its body on VCM in an isolated p-well, and the
+output stage runs several times the current. The thd bench now reads -60 dB or better at every corner (see
+Core, revision 2).
 
 Peak detector leakage (revision 1)
 ----------------------------------
