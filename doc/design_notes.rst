@@ -327,9 +327,10 @@ Core layout
 
 layout/anolevel_core.py draws the core flat, from bottom to top: the degeneration resistors, the loads and
 bias diodes in rows over p-tap strips, the tail and the start-up pull-ups in one n-well on VDD, the input
-pair in eight rows of 2-finger units in its own n-well on TAIL, the replica pair in a third n-well, and the
+pair in two rows of 2-finger units in its own n-well on TAIL, and the
 two quads side by side in one deep n-well. Each net runs in met2 along a row and reaches a met3 bus beside
-the arrays. The pair rows are ABBA and alternate from row to row, each quad is a column of strips in
+the arrays. The replica pair stands beside the first pair row in a third n-well. The pair rows are ABBA and
+alternate from row to row, each quad is a column of strips in
 centroid order (MRC1 ABCD DCBA twice, MRC2 likewise in stacks), and every array ends in dummies. The
 drawing is checked with the core configuration (Magic DRC and KLayout's deck, netgen LVS, and the gain of
 the extracted core at every corner).
@@ -344,8 +345,14 @@ the extracted core at every corner).
   before its edges are placed.
 - Mirrored resistor blocks ran their terminal lines across each other's drops and shorted DEGEN_N to
   TRIM_N. A terminal line now runs the higher the nearer its resistor is to its bus.
-- The core takes 0.079 mm2 (signoff run of signoff/core.toml), against 0.06 mm2 in the plan's budget. The
-  input pair alone fills 0.038 mm2 at 12,000 um2 a side, which the offset row at minimum volume needed.
+- The first pair drawing used fingers of W=25, 960 in all, and the extracted core held 1,320 devices. Whole-
+  amplifier benches ran about ten times slower than on the schematic (vc_sweep 10 minutes at tt). The pair
+  now uses fingers of W=125, six a schematic device, with an n-tap column after every eight units so that
+  LU.2 still holds in rows 125 um tall. The extraction holds 492 devices and the thd bench takes 93 s at tt
+  against 37 s on the schematic.
+- The core takes 0.080 mm2 (signoff run of signoff/core.toml), against 0.06 mm2 in the plan's budget. The
+  input pair alone fills about 0.04 mm2 at 12,000 um2 a side, which the offset row at minimum volume
+  needed.
 
 THD at 0.6 Vpp (revision 1)
 ---------------------------

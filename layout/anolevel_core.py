@@ -18,8 +18,9 @@ GRID = 0.005
 MRC1_W, MRC1_L = 1.4, 12.0                         # four units a quad position
 MRC2_W, MRC2_L, MRC2_SEGMENTS = 1.0, 6.72, 8       # four stacks a quad position
 PAIR_DEVICE_W, PAIR_DEVICES, PAIR_L = 750.0, 16, 1.0
-PAIR_FINGERS = 30                                  # fingers a schematic device, as 2-finger units
-PAIR_ROWS = 8
+PAIR_FINGERS = 6                                   # fingers a schematic device, as 2-finger units
+PAIR_ROWS = 2
+SEGMENT_UNITS = 8                                  # units between n-tap columns, each finger within 15 um of one
 TAIL_W, TAIL_L, TAIL_DEVICES = 2.0, 4.0, 20
 LOAD_W, LOAD_L, BIAS_DIODES = 2.5, 20.0, 4
 START_W, START_L, START_SEGMENTS = 0.42, 20.0, 4
@@ -267,23 +268,58 @@ def pair_pattern(row, units):
     return [(first, second, second, first)[index % 4] for index in range(units)]
 
 
-def unit_fingers(pattern, nets, source, dummies=True):
+def unit_fingers(pattern, nets, source, dummies=(True, True)):
     """Columns and gates of a row of 2-finger units that share their sources.
 
-    nets maps a unit name to (drain, gate, head). A dummy finger, tied to the source, closes each end.
+    nets maps a unit name to (drain, gate, head). A dummy finger tied to the source closes the left and the
+    right end where dummies says so.
     """
     columns, gates = [source], []
-    if dummies:
+    if dummies[0]:
         gates.append(("DUMMY", "up"))
         columns.append(source)
     for unit in pattern:
         drain, gate, head = nets[unit]
         gates += [(gate, head), (gate, head)]
         columns += [drain, source]
-    if dummies:
+    if dummies[1]:
         gates.append(("DUMMY", "up"))
         columns.append(source)
     return columns, gates
+
+
+def segment_width(units, dummies):
+    """Width of one diffusion segment of 2-finger units with the dummies asked for."""
+    return 0.29 + units * PAIR_UNIT_PITCH + sum(dummies) * (PAIR_L + 0.29)
+
+
+def segmented_width(units):
+    """Width of a pair row: segments of SEGMENT_UNITS between n-tap columns, dummies at the two ends."""
+    counts = [min(SEGMENT_UNITS, units - start) for start in range(0, units, SEGMENT_UNITS)]
+    last = len(counts) - 1
+    return 0.4 + sum(0.8 + segment_width(count, (index == 0, index == last)) + 0.4
+                     for index, count in enumerate(counts))
+
+
+def segmented_row(drawing, x0, middle, width, pattern, nets, source):
+    """A pair row: segments of 2-finger units with an n-tap column on the source net before, between and
+    after them, so that every finger lies within 15 um of a tap. Returns columns, heads and the box."""
+    columns, heads = [], []
+    y0, y1 = middle - width / 2, middle + width / 2
+    x = x0
+    segments = [pattern[start:start + SEGMENT_UNITS] for start in range(0, len(pattern), SEGMENT_UNITS)]
+    for index, segment in enumerate(segments):
+        drawing.tap(x, y0, x + 0.4, y1, "n")
+        columns.append((x + 0.2, source))
+        x += 0.8
+        fingers = unit_fingers(segment, nets, source, (index == 0, index == len(segments) - 1))
+        segment_columns, segment_heads, box = finger_row(drawing, x, middle, width, PAIR_L, "p", *fingers)
+        columns += segment_columns
+        heads += segment_heads
+        x = box[2] + 0.4
+    drawing.tap(x, y0, x + 0.4, y1, "n")
+    columns.append((x + 0.2, source))
+    return columns, heads, (x0, y0, x + 0.4, y1)
 
 
 def finger_row(drawing, x0, middle, width, length, kind, column_nets, gate_nets):
@@ -350,41 +386,38 @@ def tap_strip(drawing, x0, x1, y, buses, kind="n"):
 
 
 def pair(drawing, x0, y0, buses):
-    """The input pair array and, above it in its own n-well, the load-bias replica. Returns the box."""
-    units = PAIR_UNITS_A_ROW
+    """The input pair rows and, beside the first row in its own n-well, the load-bias replica. Returns the
+    box."""
     width = PAIR_FINGER_W
-    row_width = 2 * (PAIR_L + 0.29) + units * PAIR_UNIT_PITCH + 0.29
+    row_width = segmented_width(PAIR_UNITS_A_ROW)
     pair_nets = {"A": ("O1P", "SUMP", "up"), "B": ("O1N", "SUMN", "down")}
+    replica_nets = {"A": ("BIAS", "SUMP", "up"), "B": ("BIAS", "SUMN", "down")}
+    replica_x = x0 + row_width + 3.0
 
-    # pair rows, each with an n-tap strip on TAIL below it, and one more on top
+    # pair rows between n-tap strips on TAIL; the replica shares the first row's head lines
     y = y0
+    right = replica_x
     for row in range(PAIR_ROWS):
         tap_strip(drawing, x0, x0 + row_width, y + 0.2, buses["TAIL"])
         middle = y + 1.3 + width / 2
-        fingers = unit_fingers(pair_pattern(row, units), pair_nets, "TAIL")
-        columns, heads, box = finger_row(drawing, x0, middle, width, PAIR_L, "p", *fingers)
+        columns, heads, box = segmented_row(drawing, x0, middle, width, pair_pattern(row, PAIR_UNITS_A_ROW),
+                                            pair_nets, "TAIL")
         lines = {"TAIL": middle - width / 4, "O1P": middle, "O1N": middle + width / 4}
-        head_lines = {"SUMP": box[3] + 0.325, "SUMN": box[1] - 0.325}
-        row_lines(drawing, columns, heads, box, lines, head_lines, buses)
+        if row == 0:
+            replica_columns, replica_heads, replica_box = segmented_row(
+                drawing, replica_x, middle, width, pair_pattern(0, 2 * REPLICA_UNITS), replica_nets,
+                "REPLICA_TAIL")
+            row_lines(drawing, replica_columns, [], replica_box,
+                      {"REPLICA_TAIL": middle - width / 8, "BIAS": middle + width / 8}, {}, buses)
+            drawing.box("nwell", replica_x - 0.6, replica_box[1] - 0.6, replica_box[2] + 0.6, replica_box[3] + 0.6)
+            heads += replica_heads
+            box = (box[0], box[1], replica_box[2], box[3])
+            right = replica_box[2]
+        row_lines(drawing, columns, heads, box, lines, {"SUMP": box[3] + 0.325, "SUMN": box[1] - 0.325}, buses)
         y += PAIR_ROW_PITCH
     tap_strip(drawing, x0, x0 + row_width, y + 0.2, buses["TAIL"])
     drawing.box("nwell", x0 - 0.6, y0 - 0.6, x0 + row_width + 0.6, y + 1.0)
-    pair_top = y + 1.0
-
-    # replica of one pair device a side, on its own tail and well
-    y = pair_top + 2.0
-    replica_width = 2 * (PAIR_L + 0.29) + 2 * REPLICA_UNITS * PAIR_UNIT_PITCH + 0.29
-    tap_strip(drawing, x0, x0 + replica_width, y + 0.2, buses["REPLICA_TAIL"])
-    middle = y + 1.3 + width / 2
-    replica_nets = {"A": ("BIAS", "SUMP", "up"), "B": ("BIAS", "SUMN", "down")}
-    fingers = unit_fingers(pair_pattern(0, 2 * REPLICA_UNITS), replica_nets, "REPLICA_TAIL")
-    columns, heads, box = finger_row(drawing, x0, middle, width, PAIR_L, "p", *fingers)
-    lines = {"REPLICA_TAIL": middle - width / 4, "BIAS": middle + width / 4}
-    row_lines(drawing, columns, heads, box, lines, {"SUMP": box[3] + 0.325, "SUMN": box[1] - 0.325}, buses)
-    top = box[3] + 1.3
-    tap_strip(drawing, x0, box[2], top - 0.2, buses["REPLICA_TAIL"])
-    drawing.box("nwell", x0 - 0.6, y - 0.6, box[2] + 0.6, top + 0.4)
-    return (x0, y0, x0 + row_width, top + 0.4)
+    return (x0, y0, right, y + 1.0)
 
 
 # TAIL
@@ -532,8 +565,8 @@ def resistors(drawing, x0, y0, resistors_spec, length, pitch, reverse=False):
 
 
 # CORE
-LEFT = ["TAIL", "O1P", "SUMP", "REPLICA_TAIL", "VDD", "VBP", "DEGEN_P", "TRIM_P", "BIAS_DEGEN", "VSS"]
-RIGHT = ["TAIL", "O1N", "SUMN", "BIAS", "VCMFB", "DEGEN_N", "TRIM_N", "VSS"]
+LEFT = ["TAIL", "O1P", "SUMP", "VDD", "VBP", "DEGEN_P", "TRIM_P", "BIAS_DEGEN", "VSS"]
+RIGHT = ["TAIL", "O1N", "SUMN", "REPLICA_TAIL", "BIAS", "VCMFB", "DEGEN_N", "TRIM_N", "VSS"]
 PORTS_BELOW = ["O1P", "O1N", "VBP", "VCMFB", "VDD", "VSS"]
 
 
@@ -548,7 +581,7 @@ def terminal(drawing, head, y, bus):
 
 def core():
     drawing = Drawing("anolevel_core")
-    row_width = 2 * (PAIR_L + 0.29) + PAIR_UNITS_A_ROW * PAIR_UNIT_PITCH + 0.29
+    row_width = segmented_width(PAIR_UNITS_A_ROW) + 3.0 + segmented_width(2 * REPLICA_UNITS)
     buses = {}
     for index, net in enumerate(LEFT):
         buses.setdefault(net, []).append(-(index + 1) * SIDE)
