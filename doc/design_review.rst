@@ -3,8 +3,9 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation, in passes that each saw only the
 specification and the plan. Each finding below was fixed in the plan and is covered by a bench or test. The
-result column gives the figures of the whole signoff run named in the README, on the schematic, as tt / ss_cold /
-ff_hot unless stated.
+first two tables keep the figures of the revision-1 run (commit 548731b, schematic), as tt / ss_cold /
+ff_hot unless stated. The revision-2 table gives the figures of the whole signoff run named in the README, with
+the drawn core extracted.
 
 First review
 ------------
@@ -24,7 +25,7 @@ First review
        summing node's total conductance cuts the feedback factor about tenfold.
      - breaks noise and offset
      - Fixed gate on the threshold-tracking rail VA (a replica of a quad device at VCM plus a buffer), loads R_L
-       tied to VA.
+       tied to VA. Revision 2 replaced the rail: the fixed gates sit at VDD and D tracks the overdrive instead.
      - noise and offset benches; core bench (r1, r2 and sum G / G1 at maximum and mid volume)
      - noise 5.8 / 4.6 / 8.2 uVrms; sum G / G1 2.7 at maximum and 4.9 at mid volume (tt)
    * - 2
@@ -118,5 +119,5 @@ named below, at every CI corner in the whole signoff run.
    * - 6
      - The VA buffer's stability was never shown.
      - The loop bench breaks the VA buffer's loop with its real quad gates and GCU load.
-     - own row pm_va (at least 55 deg)
-     - 96.5 / 95.1 / 97.7 deg
+     - own row pm_va (at least 55 deg), removed in revision 2 with the VA rail and its buffer
+     - 96.5 / 95.1 / 97.7 deg (revision 1)

@@ -10,9 +10,21 @@ CORNERS = ("tt", "ss_cold", "ff_hot")
 
 
 def limits(config):
-    rows = {}
-    for path in (config, config.with_name(config.stem + ".limits.toml")):
-        for spec in tomllib.loads(path.read_text()).get("spec", []):
+    """Rows of a configuration and of the files that it includes, in their order."""
+    rows, path, seen = {}, config, set()
+    chain = []
+    while path:
+        if path in seen:
+            sys.exit(f"results: include loop at {path}")
+        seen.add(path)
+        try:
+            data = tomllib.loads(path.read_text())
+        except (OSError, tomllib.TOMLDecodeError) as error:
+            sys.exit(f"results: {path}: {error}")
+        chain.append(data)
+        path = pathlib.Path(data["include"]) if "include" in data else None
+    for data in reversed(chain):
+        for spec in data.get("spec", []):
             bound = []
             if "min" in spec:
                 bound.append(f">= {spec['min']:g}")
@@ -20,7 +32,7 @@ def limits(config):
                 bound.append(f"<= {spec['max']:g}")
             if spec.get("stretch"):
                 bound.append("(stretch)")
-            rows[spec["name"]] = (" ".join(bound), spec.get("unit", ""))
+            rows[spec["name"]] = (" ".join(bound), spec.get("unit", ""), spec.get("min"), spec.get("max"))
     return rows
 
 
@@ -31,19 +43,19 @@ def read_values(paths):
             for record in csv.DictReader(handle):
                 try:
                     number = float(record["value"])
-                except (KeyError, ValueError):
-                    raise SystemExit(f"results: {path}: unreadable record {record}")
+                except (KeyError, TypeError, ValueError):
+                    sys.exit(f"results: {path}: unreadable record {record}")
                 corner = record["where"].split(",")[0].strip()
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
     return values
 
 
-def cell(numbers):
+def cell(numbers, low, high):
     if not numbers:
         return "-"
-    if len(numbers) == 1:
-        return f"{numbers[0]:.4g}"
-    return f"{min(numbers):.4g} to {max(numbers):.4g}"
+    text = f"{numbers[0]:.4g}" if len(numbers) == 1 else f"{min(numbers):.4g} to {max(numbers):.4g}"
+    missed = any((low is not None and n < low) or (high is not None and n > high) for n in numbers)
+    return f"**{text}**" if missed else text
 
 
 def main():
@@ -51,6 +63,7 @@ def main():
     parser.add_argument("--config", default="signoff/preamp.toml", type=pathlib.Path)
     parser.add_argument("--sim", type=pathlib.Path, help="folder of 'signoff sim' runs")
     parser.add_argument("--run", type=pathlib.Path, help="folder of a whole 'signoff run'")
+    parser.add_argument("--label", default="", help="where the figures come from, for a last column")
     parser.add_argument("benches", nargs="*")
     args = parser.parse_args()
     if args.sim:
@@ -64,11 +77,13 @@ def main():
         sys.exit("results: no values in " + ", ".join(missing))
     bounds = limits(args.config)
     values = read_values(paths)
-    print("| row | limit | unit | " + " | ".join(CORNERS) + " |")
-    print("|---|---|---|" + "---|" * len(CORNERS))
-    for name, (bound, unit) in bounds.items():
+    extra = " Source |" if args.label else ""
+    print("| Row | Limit | Unit | " + " | ".join(CORNERS) + " |" + extra)
+    print("|---|---|---|" + "---|" * len(CORNERS) + ("---|" if args.label else ""))
+    for name, (bound, unit, low, high) in bounds.items():
         if name in values:
-            print(f"| {name} | {bound} | {unit} | " + " | ".join(cell(values[name].get(corner, [])) for corner in CORNERS) + " |")
+            cells = " | ".join(cell(values[name].get(corner, []), low, high) for corner in CORNERS)
+            print(f"| {name} | {bound} | {unit} | {cells} |" + (f" {args.label} |" if args.label else ""))
 
 
 if __name__ == "__main__":
