@@ -327,7 +327,14 @@ def worst_open_loop(records):
 
 
 def phase_margin(frequency, loop_gain):
-    """Crossover frequency and phase margin in degrees of a loop gain positive at low frequency."""
+    """Crossover frequency and phase margin in degrees of a loop gain positive at low frequency.
+
+    The first unity crossing gives the usual margin, 180 degrees plus the phase unwrapped from
+    low frequency. A loop gain can rise above one again after it (a bump above the first fall);
+    there the phase may have turned by whole turns, so each later crossing, and each point above
+    one after the first crossing, counts by its distance from the nearest odd multiple of
+    180 degrees. The crossing or point with the smallest margin is returned.
+    """
     frequency = np.asarray(frequency, dtype=float)
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)):
@@ -337,12 +344,24 @@ def phase_margin(frequency, loop_gain):
         raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
     if loop_gain[0].real <= 0:
         raise MeasureError("loop gain is not positive at low frequency: the feedback is not negative")
-    below = np.flatnonzero(magnitude <= 1)
-    if below.size == 0:
+    above = magnitude > 1
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if changes.size == 0:
         raise MeasureError("no unity-gain crossing in the record")
-    index = below[0]
-    phase = np.unwrap(np.angle(loop_gain))
-    share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-    crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
-    crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-    return crossing, 180 + math.degrees(crossing_phase)
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+
+    def distance(degrees):
+        return 180 - abs((degrees + 180) % 360 - 180)
+
+    worst = None
+    for number, index in enumerate(changes + 1):
+        share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+        crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+        crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+        margin = 180 + crossing_phase if number == 0 else distance(crossing_phase)
+        if worst is None or margin < worst[1]:
+            worst = (crossing, margin)
+    for index in np.flatnonzero(above[changes[0] + 1:]) + changes[0] + 1:
+        if distance(phase[index]) < worst[1]:
+            worst = (frequency[index], distance(phase[index]))
+    return worst

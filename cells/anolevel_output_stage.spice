@@ -1,9 +1,9 @@
 .subckt anolevel_output_stage VDD VSS O1P O1N OUTP OUTN VCM VBP VCMFB TRIMP TRIMN
 
 * COMMON SOURCE
-XDRIVER_P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58 ; gm/ID near 14 at 42 uA, holds O1 near 0.7 V for the first-stage loads
-XDRIVER_N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 w=22 l=1 ad=6.38 as=6.38 pd=44.58 ps=44.58
-XSOURCE_P_1 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 42 units of 1 uA, gain gm/(quad load) sets the 1 kHz open-loop gain
+XDRIVER_P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; gm/ID near 18 at 60 uA for the 1 kHz gain, holds O1 near 0.63 V for the first-stage loads
+XDRIVER_N OUTN O1N VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6
+XSOURCE_P_1 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; 60 units of 1 uA: the quads' load sets this stage's gain near gm/20 uS
 XSOURCE_P_2 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_P_3 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_P_4 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -45,6 +45,24 @@ XSOURCE_P_39 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XSOURCE_P_40 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_P_41 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_P_42 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_43 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_44 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_45 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_46 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_47 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_48 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_49 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_50 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_51 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_52 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_53 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_54 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_55 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_56 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_57 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_58 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_59 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_P_60 OUTP VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_N_1 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_N_2 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_N_3 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -87,10 +105,28 @@ XSOURCE_N_39 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd
 XSOURCE_N_40 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_N_41 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSOURCE_N_42 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_43 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_44 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_45 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_46 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_47 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_48 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_49 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_50 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_51 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_52 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_53 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_54 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_55 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_56 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_57 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_58 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_59 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSOURCE_N_60 OUTN VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * MILLER COMPENSATION
-XZERO_P O1P ZERO_P VSS sky130_fd_pr__res_high_po w=0.35 l=10.62
-XZERO_N O1N ZERO_N VSS sky130_fd_pr__res_high_po w=0.35 l=10.62
+XZERO_P O1P ZERO_P VSS sky130_fd_pr__res_high_po w=0.35 l=110 ; about 100 kohm: zero near 0.8 MHz offsets the summing nodes' pole
+XZERO_N O1N ZERO_N VSS sky130_fd_pr__res_high_po w=0.35 l=110
 XMILLER_P ZERO_P OUTP sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6 ; 2 pF, GBW near 15 MHz so the 1 kHz gain clears 75 dB
 XMILLER_N ZERO_N OUTN sky130_fd_pr__cap_mim_m3_1 w=31.6 l=31.6
 
@@ -147,15 +183,15 @@ XINT_TURN INT_UP INT_REFERENCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 a
 XINT_UP_DIODE INT_UP INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_SOURCE INTEGRAL INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_HOLD INTEGRAL VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7 pF
-* The outputs fed forward to INTEGRAL give the loop its zero near 12 kHz and cross it
-* over near 100 kHz. The two plates cancel for differential signals.
-XINT_LEAD_P OUTP INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=20 l=20
-XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=20 l=20
+* The outputs fed forward to INTEGRAL give the loop its zero, and the loop crosses over
+* near 250 kHz. The two plates cancel for differential signals.
+XINT_LEAD_P OUTP INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
+XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 
 * STEER
 * VBP goes to VDD in power-down and opens INT_SUPPLY, so the steer and the release stay off.
 XINT_SUPPLY INT_SUPPLY VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XINT_STEER_DEGEN INT_SUPPLY INT_STEER VSS sky130_fd_pr__res_high_po w=0.35 l=51 ; about 10 uS with the steer
+XINT_STEER_DEGEN INT_SUPPLY INT_STEER VSS sky130_fd_pr__res_high_po w=0.35 l=102 ; about 93 kohm, 1.8 uA still reaches the trims at ss_cold
 XINT_STEER TRIM_GATE INTEGRAL INT_STEER VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide for headroom at ss_cold
 
 * TRIM SINKS

@@ -390,10 +390,10 @@ up to the rest. Revision 2 meets the row (see Peak detector (revision 2) below).
 Output stage (revision 2)
 -------------------------
 
-The second stage runs 42 uA a side into the feedback quad, with 2 pF Miller capacitors. The common-mode
-loop senses the outputs through 2.5 MOhm a side, integrates the error against VCM in a 15 nA
-transconductor and steers two degenerated sinks on the first-stage outputs (ports TRIMP and TRIMN). The
-first-stage trim in the core is held off through VCMFB.
+The second stage ran 42 uA a side into the feedback quad (60 uA since the loop closure below), with 2 pF
+Miller capacitors. The common-mode loop senses the outputs through 2.5 MOhm a side, integrates the error
+against VCM in a 15 nA transconductor and steers two degenerated sinks on the first-stage outputs (ports
+TRIMP and TRIMN). The first-stage trim in the core is held off through VCMFB.
 
 - The skeleton's common-mode amplifier sat 59 mV low at ss_cold. Its diode load turned the error into trim
   current at no more than the trim current over 2nU_T, and the core's load replica was 18 % short at
@@ -426,6 +426,41 @@ first-stage trim in the core is held off through VCMFB.
 
 With 13 pF added on each summing node, as a stand-in for the larger input pair, pm_diff reads 58.3, 51.1
 and 65.5 deg at tt, ss_cold and ff_hot, so a larger pair will need its summing-node pole placed with care.
+
+Loop closure on the drawn core
+------------------------------
+
+With the extracted core in every preamp bench, the loop bench read pm_diff 53.1, 57.7 and 50.7 deg,
+pm_cm 45.7, 50.0 and 38.2 deg, and ota_gain_1k 74.5, 75.5 and 71.9 dB at tt, ss_cold and ff_hot (the
+last whole run). The pair's 12,000 um2 a side puts the summing nodes' pole near 0.9 MHz, under a
+differential crossover near 0.48 MHz, and the OTA's DC gain rested at 75 dB at tt and 72 dB at ff_hot.
+Each attempt below was run on the loop bench outside signoff, on the same decks, extracted core and
+corner headers as ``signoff sim signoff/preamp.toml loop``, with only the output stage changed.
+
+- Attempt 1, driver gm/ID and current: W = 44 (L = 1) at 42 uA raised ota_gain_1k by 1.4 dB at ff_hot;
+  60 units with W = 30 by 2.3 dB; 60 units with W = 60, L = 2 by 2.6 dB. The phase margins moved by
+  less than a degree, so gain alone could not close the margins.
+- Attempt 2, the Miller zero resistor: from 10.6 to 40, 60, 100, 120 and 170 um of res_high_po (about
+  10 to 150 kOhm) pm_diff at ff_hot went 50.7, 56.3, 59.8, 65.3, 67.0 and 64.4 deg. A left-half-plane
+  zero near 0.8 MHz offsets the summing nodes' pole. Above 120 um the crossover moves up to 0.7 to 1 MHz
+  and the margin at tt falls again (51.4 deg at 170 um). The common-mode margin rose only to 52.9 deg at
+  ff_hot.
+- Attempt 3, the common-mode loop: four times the steer degeneration gave pm_cm 63.3 deg at ff_hot, but
+  at ss_cold the integrator then sat at 0.04 V, the steer could not pass the 1.8 uA that the trims need,
+  and the output common mode read 12 mV low; the margin read there belonged to a loop with its integrator
+  at the rail. Twice the degeneration (about 93 kOhm) and a smaller lead (0.5 pF a side from 0.8 pF)
+  leave the integrator at 0.27 V at ss_cold and give the common-mode loop 62.5 deg at ff_hot.
+
+The output stage now runs 60 units a side into a driver of W = 120, L = 2 (gm/ID near 18), with about
+100 kOhm in series with each 2 pF Miller capacitor. ``signoff sim signoff/preamp.toml loop --corner C``
+reads pm_diff 75.9, 83.2 and 70.1 deg, pm_cm 67.2, 72.5 and 62.5 deg and ota_gain_1k 78.3, 78.7 and
+75.9 dB at tt, ss_cold and ff_hot. The power bench reads 292 uW at tt against 360 uW.
+
+- The project's phase-margin measure read only the first unity crossing. With four times the steer
+  degeneration the common-mode loop dipped below unity near 30 kHz and rose above it again up to 0.25 MHz,
+  and the first crossing read 100 deg where the second had 50. A loop gain that rose above unity near 2 MHz
+  after turning a whole turn read -211 deg. The measure now takes every crossing, and every point above
+  unity after the first, by its distance from the nearest odd multiple of 180 deg, and keeps the worst.
 
 Peak detector (revision 2)
 --------------------------

@@ -357,6 +357,52 @@ def test_phase_margin_of_two_pole_loop():
     assert margin == pytest.approx(180 - 90 - math.degrees(math.atan(crossing / 1e6)), abs=0.3)
 
 
+def _crossings(frequency, loop):
+    above = np.abs(loop) > 1
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    return frequency[changes], 180 + np.degrees(np.unwrap(np.angle(loop)))[changes]
+
+
+def test_phase_margin_takes_the_worst_of_several_crossings():
+    # A dip below unity near 1 kHz and a bump back above it give three crossings.
+    frequency = np.logspace(0, 8, 4000)
+    s = 2j * np.pi * frequency
+    lead = (1 + s / (2 * np.pi * 5e3)) ** 2 / (1 + s / (2 * np.pi * 1e5)) ** 2
+    # the last crossing, near 170 kHz with two poles above it, has the smallest margin
+    late = 1e3 / (1 + s / (2 * np.pi)) * lead / (1 + s / (2 * np.pi * 2e5)) ** 2
+    where, margins = _crossings(frequency, late)
+    assert len(where) == 3 and np.argmin(margins) == 2
+    crossing, margin = measure.phase_margin(frequency, late)
+    assert crossing == pytest.approx(where[2], rel=0.01)
+    assert margin == pytest.approx(margins[2], abs=0.5)
+    # a record drawn by hand: the first crossing (near 32 Hz) has 30 degrees, the last 80
+    decades = np.linspace(0, 6, 601)
+    frequency = 10 ** decades
+    gain_db = np.interp(decades, [0, 3, 4, 6], [20, -20, 10, -30])
+    phase = np.interp(decades, [0, 1, 3, 4, 6], [0, -150, -150, -100, -100])
+    early = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+    where, margins = _crossings(frequency, early)
+    assert len(where) == 3 and np.argmin(margins) == 0
+    crossing, margin = measure.phase_margin(frequency, early)
+    assert crossing == pytest.approx(10 ** 1.5, rel=0.01)
+    assert margin == pytest.approx(30, abs=0.5)
+
+
+def test_phase_margin_reads_a_late_bump_by_its_distance_from_180_degrees():
+    # After the first crossing (60 degrees) the phase turns a whole turn and a bump rises
+    # above one near 1 MHz: at -380 degrees it is 160 degrees from -540, at -520 only 20.
+    decades = np.linspace(0, 7, 701)
+    frequency = 10 ** decades
+    gain_db = np.interp(decades, [0, 2, 5, 6, 7], [40, 0, -40, 6, -30])
+    for bump_phase, expected in ((-380, 160), (-520, 20)):
+        phase = np.interp(decades, [0, 2, 5, 6, 7], [0, -120, -200, bump_phase, bump_phase])
+        loop = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+        crossing, margin = measure.phase_margin(frequency, loop)
+        worst = min(60, expected)
+        assert margin == pytest.approx(worst, abs=1)
+        assert (crossing > 1e5) == (expected < 60)
+
+
 def test_phase_margin_rejects_positive_feedback_and_missing_crossing():
     frequency = np.logspace(0, 3, 50)
     with pytest.raises(measure.MeasureError):
