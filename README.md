@@ -2,107 +2,93 @@
 
 Anolevel is a hard microphone preamplifier macro for a SKY130 voice-wake microcontroller. It is fully
 differential, gives more than 20 dB of exponential volume control and limits its gain above a knee that the
-user sets with VTH. A power-down pin stops every current, and the amplifier wakes up in a defined way. It
-draws about 95 uW from 1.8 V at typical.
+user sets with VTH. A power-down pin stops every supply current, and the amplifier wakes up in a defined
+way. It draws about 290 uW from 1.8 V at typical.
 
-Volume and limiting share one OTA. The gain is set by the ratio of two MOS resistive (Czarnul) quads, MRC1 at
-the input and MRC2 in the feedback path, whose cross gates V1 and V2 come from an exponential gain-control
-unit. The peak detector compares the output envelope with VTH and pulls the gain-control input down when the
-envelope passes the knee.
+Volume and limiting share one OTA. The gain is set by the ratio of two MOS resistive (Czarnul) quads, MRC1
+at the input and MRC2 in the feedback path. Their fixed gates sit at VDD and their cross gates V1 and V2
+come from the gain control, whose pair splits a tail current that tracks the quads' overdrive. The peak
+detector compares the output peak with VTH and pulls the gain control's E input when the peak passes the
+knee. This is revision 2 of the plan: MRC2 is eight series segments a device, and both quads sit in an
+isolated p-well on VCM. The core (quads, input pair, tail and first-stage loads) is drawn; every other
+block is a schematic.
 
 ```
-            +-------------------- anolevel_core ------------------+
- INP  ----->| MRC1 quad --> PMOS pair --> loads ---> output stage |-----> OUTP
- INN  ----->|     ^            ^                    (anolevel_    |-----> OUTN
-            |     |            +---- MRC2 quad <---  output_stage)|    |
-            +-----|-----------------------^-----------------------+    |
-                  | V1, V2, VA            | V1, V2, VA                 |
- VC ---> anolevel_gain_control <--- E --- anolevel_peak_detector <-----+
-                  ^                                  ^
-                  |                                  +--- VTH
- IBIAS, PD -> anolevel_bias (VA rail, VCM, VMID, VBP, VBN, power-down)
+          1 uF      MRC1 (V1)                                       MRC2 (V2)
+ mic --R_S--||-- INP --[quad]-- SUMP -->+----------------------+-- OUTP --+--[quad]--> SUMN
+ mic --R_S--||-- INN --[quad]-- SUMN -->| anolevel_core pair,  |-- OUTN --+--[quad]--> SUMP
+                  |                     | loads, then          |          |
+               keeper                   | anolevel_output_stage|          |
+                                        +----------------------+          v
+                         V1, V2   +-----------------------+   E   +------------------------+
+            quad cross gates <----| anolevel_gain_control |<------| anolevel_peak_detector |<-- VTH
+                          VC ---->| pair, R_L, I_T ~ Vov  |       | rectifier, C_E, knee   |
+                                  +-----------------------+       +------------------------+
+ IBIAS, PD --> anolevel_bias: mirrors (VBP, VBN), VCM, VMID, power-down, input keepers
+ quads' p-well on VCM, fixed quad gates on VDD
 ```
 
 ## Ports
 
-| Port | Direction | Function |
-|---|---|---|
-| VDD, VSS | supply | 1.8 V and ground |
-| INP, INN | input | differential microphone input, AC coupled by the user (1 uF) |
-| OUTP, OUTN | output | differential output, 5 pF load per side |
-| VC | input | volume control, referred to VDD/2 (0.3 V above it is maximum volume) |
-| VTH | input | limiter threshold, the knee's peak per side above the internal VCM |
-| IBIAS | input | 1 uA reference current into the pin |
-| PD | input | power-down, active high |
+| Port | Direction | Level | Function |
+|---|---|---|---|
+| VDD, VSS | supply | 1.62 to 1.98 V | analog supply and ground |
+| INP, INN | input | DC held at VCM inside | differential microphone input, AC coupled off chip (1 uF a side) |
+| OUTP, OUTN | output | VCM +- 0.3 V per side | differential output, 5 pF load per side |
+| VC | input | VDD/3 to 2 VDD/3 | volume, ratiometric to VDD: VC = VDD (1/2 + v/6) with v from -1 (minimum) to +1 (maximum); the gain rises with VC |
+| VTH | input | 0.20 to 0.30 V from VSS, the limit bench's two settings | knee: the limited output peak per side, about VCM, equals VTH |
+| IBIAS | input | 1 uA into the pin | reference current, kept on in power-down |
+| PD | input | 0 or VDD | power-down, active high |
 
-VTH and VC are referred to internal levels (VCM and VDD/2) that have no port yet. This is an open item of
-the second design review (see doc/design_review.rst).
+VC can come from a divider across VDD, so the volume does not move with the supply. VTH is referred to VSS
+and sets the knee directly: a VTH of 0.25 V limits each output to a 0.25 V peak about the output common
+mode. The benches drive both pins only this way.
+
+The off-chip coupling capacitors charge through the quads from the outputs, which the common-mode loop holds
+at VCM. After the first power-up with PD low they reach 1 % of their operating charge in about 190 ms
+(startup bench, coupling_ms: 189 ms at tt), with a time constant near 110 ms. A first power-up with PD held
+high is much slower, since only the keepers charge them from VCM on IBIAS alone; after that, power-down
+keeps them charged and wake-up takes under 1 ms.
 
 ## Results
 
-Figures of `signoff run signoff/preamp.toml` on the schematic (no layout is drawn yet) at commit 548731b,
-with the three CI corners. A dash marks a corner that the row does not run. Rows below the line are the
-project's own checks of the design-review findings.
-
-| Row | Limit | Unit | tt | ss_cold | ff_hot |
-|---|---|---|---|---|---|
-| noise | <= 10 | uVrms | 5.82 | 4.58 | 8.19 |
-| thd | <= -55 | dB | **-44.1** | **-45.6** | **-45.7** |
-| thd_level | >= 0.6 | Vpp | 0.679 | 0.675 | 0.677 |
-| gain_span | >= 20 | dB | 25.7 | 31.8 | 22.0 |
-| limit_rise | <= 3 | dB | 0.67 | 0.44 | 0.82 |
-| limit_settle | <= 10 | ms | 1.74 | 1.24 | 2.24 |
-| offset | <= 1.5 | mV | 0.86 | - | - |
-| wakeup | <= 1 | dB | 0.024 | 0.023 | 0.021 |
-| power | <= 360 | uW | 94.7 | - | - |
-| pd_current | <= 100 (stretch) | nA | - | - | 0.33 |
-| gain_law | <= 1 (stretch) | dB | 0.030 | 0.101 | 0.025 |
-| function_tt | 15 to 17 | dB | 16.87 | - | - |
-| function | 14 to 18 | dB | 16.87 | 16.68 | 16.77 |
-| pm_diff | >= 55 | deg | 85.6 | 88.6 | 84.1 |
-| pm_cm | >= 55 | deg | 87.6 | 87.5 | 85.5 |
-| model_gain | <= 0.5 | dB | not built | | |
-| thd_knee_margin | >= 6 | dB | 7.31 | 6.61 | 8.19 |
-| tone_knee_margin | >= 10 | dB | 12.8 | 11.9 | 14.1 |
-| wakeup_knee_margin | >= 10 | dB | 12.8 | 11.5 | 14.1 |
-| knee_tracks_vth | -2 to 2 | dB | 0.11 | **2.12** | -0.06 |
-| limited_unclipped | <= -26 | dB | -33.2 | -32.7 | -32.2 |
-| offset_min_volume | <= 1.5 | mV | **2.54** | - | - |
-| offset_max_volume | <= 1.5 | mV | 0.47 | - | - |
-| pm_va | >= 55 | deg | 96.5 | 95.1 | 97.7 |
-| audio_band | <= 1 | dB | 0.35 | 0.86 | 0.26 |
-| noise_gain_max | <= 3.5 | | 2.67 | 2.32 | 2.82 |
-| noise_gain_mid | <= 6 | | 4.90 | 4.67 | 4.87 |
-| env_leakage | <= 3.5 | pA | - | - | **4.78** |
-
-Figures in bold miss their limit. Every miss, and every part not built yet (the drawn core, the model, the
-layout fault, the second circuit fault, the release bench), is listed with its reason in signoff/pending,
-which CI prints. The verdict of this run is SIGNOFF OPEN.
+RESULTS
 
 ## Sign-off
 
 The project needs the `signoff` tool, which runs every bench at its corners, compares the figures with the
-locked limits and runs the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN means
-that the rows in signoff/pending are still unmet.
+locked limits and runs the planted faults. Only a last line of SIGNOFF PASS is signed off. SIGNOFF OPEN
+means that the rows in signoff/pending are still unmet.
+
+There are two configurations. signoff/preamp.toml holds every row of the specification on the whole
+amplifier, with the drawn core extracted (capacitance only) in every bench. signoff/core.toml draws and
+checks the core alone: Magic DRC, netgen LVS, extraction, and the core_gain bench on the extracted core at
+every corner.
 
 ## Set-up
 
 ```
-make sim     # the whole amplifier at typical, one bench a job, then the results table
-make test    # pytest, then signoff run signoff/preamp.toml, then signoff/pending
+make layout    # the core's GDS into build/gds (gdstk), never committed
+make sim       # the whole amplifier at typical, one bench a job, then the results table
+make test      # pytest, the layout, then signoff run for both configurations, then signoff/pending
+make crossings # outside CI: each block's shortest bench at the corner crossings, into doc/crossings.rst
 ```
 
-Both need ngspice, the sky130A PDK under `$PDK_ROOT`, `signoff` and Python 3 with numpy and scipy.
-`.ci/run` installs the Python packages into a virtual environment and runs `make test`. `make gmid`
-regenerates the gm/ID tables in gmid/ with ngspice.
+They need ngspice, the sky130A PDK under `$PDK_ROOT`, Magic, netgen, `signoff` and Python 3 with numpy,
+scipy and gdstk. `.ci/run` installs the Python packages into a virtual environment and runs `make test`.
+`make gmid` regenerates the gm/ID tables in gmid/ with ngspice, and `make layout-png
+PYTHON_EXE=python-with-klayout` redraws doc/anolevel_core.png.
 
 ## Files
 
 | Path | Contents |
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top anolevel_preamp that wires them |
+| layout/anolevel_core.py | the gdstk script that draws the matched core |
 | benches/ | ngspice testbenches, their post-processing and the limit command bench |
-| anolevel/measure.py | THD, peak, settling, knee and noise measurements used by the benches |
-| signoff/ | sign-off configuration, the locked limits and the pending list |
-| tests/ | pytest tests of the measurements and cell netlists, and the planted fault |
-| doc/ | design review table and design notes |
+| anolevel/measure.py | THD, peak, settling, knee, start-up, phase-margin and noise measurements used by the benches |
+| signoff/ | both sign-off configurations, the locked limits and the pending list |
+| crossings/ | the corner crossings that `make crossings` runs |
+| tools/ | the results table, the crossings runner, the layout picture and the gm/ID table generator |
+| tests/ | pytest tests of the measurements and cell netlists; tests/faults holds the planted faults' patches |
+| doc/ | design review, design notes, crossings table and the layout picture |
