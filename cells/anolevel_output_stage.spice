@@ -160,18 +160,14 @@ XINT_FEED6 INT_FEED6 VBP INT_FEED5 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 a
 XINT_FEED7 INT_FEED7 VBP INT_FEED6 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_FEED8 INT_NBIAS VBP INT_FEED7 VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_NDIODE INT_NBIAS INT_NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE1 INT_PBIAS INT_NBIAS INT_DIVIDE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; about 15 nA
+XINT_DIVIDE1 INT_PBIAS INT_NBIAS INT_DIVIDE1 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; four in series, about 30 nA for the slew after power-down
 XINT_DIVIDE2 INT_DIVIDE1 INT_NBIAS INT_DIVIDE2 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINT_DIVIDE3 INT_DIVIDE2 INT_NBIAS INT_DIVIDE3 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE4 INT_DIVIDE3 INT_NBIAS INT_DIVIDE4 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE5 INT_DIVIDE4 INT_NBIAS INT_DIVIDE5 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE6 INT_DIVIDE5 INT_NBIAS INT_DIVIDE6 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE7 INT_DIVIDE6 INT_NBIAS INT_DIVIDE7 VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XINT_DIVIDE8 INT_DIVIDE7 INT_NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XINT_DIVIDE4 INT_DIVIDE3 INT_NBIAS VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XINT_PDIODE INT_PBIAS INT_PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * INTEGRATOR
-* A symmetrical transconductor at 15 nA charges INTEGRAL, so the output common mode
+* A symmetrical transconductor at 30 nA charges INTEGRAL, so the output common mode
 * settles with no static error whatever current the first stage leaves to the sinks.
 XINT_TAIL INT_TAIL INT_PBIAS VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_SENSE INT_SENSE SENSE INT_TAIL INT_TAIL sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58

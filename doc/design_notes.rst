@@ -327,13 +327,12 @@ Core layout
 
 layout/anolevel_core.py draws the core flat, from bottom to top: the degeneration resistors, the loads and
 bias diodes in rows over p-tap strips, the tail and the start-up pull-ups in one n-well on VDD, the input
-pair in two rows of 2-finger units in its own n-well on TAIL, and the
-two quads side by side in one deep n-well. Each net runs in met2 along a row and reaches a met3 bus beside
-the arrays. The replica pair stands beside the first pair row in a third n-well. The pair rows are ABBA and
-alternate from row to row, each quad is a column of strips in
-centroid order (MRC1 ABCD DCBA twice, MRC2 likewise in stacks), and every array ends in dummies. The
-drawing is checked with the core configuration (Magic DRC and KLayout's deck, netgen LVS, and the gain of
-the extracted core at every corner).
+pair in two rows of 2-finger units (fingers of W = 125) in its own n-well on TAIL, and the two quads side
+by side in one deep n-well. Each net runs in met2 along a row and reaches a met3 bus beside the arrays. The
+replica pair stands beside the first pair row in a third n-well. The pair rows are ABBA and alternate from
+row to row, each quad is a column of strips in centroid order (MRC1 ABCD DCBA twice, MRC2 likewise in
+stacks), and every array ends in dummies. The drawing is checked with the core configuration (Magic DRC
+and KLayout's deck, netgen LVS, and the gain of the extracted core at every corner).
 
 - The first quad drawing shorted SUMP to SUMN. Both quads had the same strip pitch, so the summing-node
   stubs of MRC1 and MRC2 met on the shared buses. MRC2 now sits half a pitch off MRC1.
@@ -377,8 +376,8 @@ quad, which belong to the drawn core.
 
 Revision 2 of the plan took the other way out: the fixed quad gates went to VDD with D tracking the
 overdrive, MRC2 became eight series segments a stack with its body on VCM in an isolated p-well, and the
-output stage runs several times the current. The thd bench now reads -60 dB or better at every corner (see
-Core, revision 2).
+output stage runs several times the current. The thd bench now reads -58.8 dB or better at every corner
+(ss_cold is the worst; see Core, revision 2).
 
 Peak detector leakage (revision 1)
 ----------------------------------
@@ -461,6 +460,26 @@ reads pm_diff 75.9, 83.2 and 70.1 deg, pm_cm 67.2, 72.5 and 62.5 deg and ota_gai
   and the first crossing read 100 deg where the second had 50. A loop gain that rose above unity near 2 MHz
   after turning a whole turn read -211 deg. The measure now takes every crossing, and every point above
   unity after the first, by its distance from the nearest odd multiple of 180 deg, and keeps the worst.
+
+Wake-up at the corner crossings
+-------------------------------
+
+The first ``make crossings`` run read the wakeup row at 7.24 dB (ff, 1.98 V, 85 C, passives high), 3.55 dB
+(ss, 1.62 V, 85 C) and 1.14 dB (ss, 1.98 V, -40 C). In every case the output stayed at zero for 340 to
+520 us after power-down release and then jumped, so the first peak from 500 us on came out of that jump.
+The CI corners came alive 370 to 460 us after release (the wakeup bench's own record), inside the 500 us
+only by luck.
+
+The cause is the common-mode integrator. In power-down INTEGRAL drifts to about 1.56 V, where the steer
+is off, so after release the trims take nothing from the first-stage outputs, O1 rises to VDD within
+10 us, the outputs fall to VSS, and VCM is dragged down to 0.41 V by the quads' p-well junctions. The loop
+comes back only when the 15 nA integrator has slewed INTEGRAL down to its operating level (0.27 to 0.94 V
+across the corners), about 1.4 V/ms at the worst crossing.
+
+Four times the integrator current (two dividers in series) cut the common-mode margin to 43 deg, with a
+crossing near 40 kHz, and the ss_cold operating point of the loop bench went wrong. Twice the current
+(four dividers) keeps pm_cm at 59.4 deg at ff_hot in the loop bench and brings the worst crossing alive
+286 us after release, with its peaks from 500 us on within 0.05 dB.
 
 Peak detector (revision 2)
 --------------------------

@@ -121,3 +121,69 @@ named below, at every CI corner in the whole signoff run.
      - The loop bench breaks the VA buffer's loop with its real quad gates and GCU load.
      - own row pm_va (at least 55 deg), removed in revision 2 with the VA rail and its buffer
      - 96.5 / 95.1 / 97.7 deg (revision 1)
+
+Revision 2
+----------
+
+The first circuit missed THD by 11 dB, and revision 2 of the plan answered it. One more reading pass, given
+the specification, the revised plan and the quad-alone measurements, raised R2-1 to R2-4; R2-5 was found
+in a revision-1 netlist with revision 2's quads. Figures are tt / ss_cold / ff_hot of RUNNAME, with the drawn
+core extracted.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 28 10 24 16 16
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+     - This run
+   * - R2-0
+     - THD -44.1 / -45.6 / -45.7 dB against -55 dB (revision 1): the MRC2 cross devices kept about 0.24 V of
+       overdrive against 0.15 V of signal, and BSIM4 bends a triode device's conductance with abs(V_DS).
+     - breaks thd
+     - Fixed quad gates at VDD with the GCU tail tracking the overdrive (D near 0.36 Vov), MRC2 as eight
+       series segments a device, both quads in an isolated p-well on VCM. The VA rail, its buffer and the
+       pm_va row went.
+     - thd at every corner; own row quad_hd3 (MRC2 alone, at most -57 dB)
+     - thd @thd@ dB; quad_hd3 @quad_hd3@ dB
+   * - R2-1
+     - Each input sees all four MRC1 devices into virtual grounds, so R_in is about 6 kOhm a side and the
+       1 kOhm source costs 1.3 dB at mid volume.
+     - breaks function_tt
+     - K1/K2 re-centred for the source loading. The plan's 7.3 gave 17.7 dB at tt in the whole amplifier,
+       so it sits near 6.6 (see the design notes).
+     - tone bench (function_tt, function); vc_sweep (gain_span)
+     - gain @function@ dB; span @gain_span@ dB
+   * - R2-2
+     - At maximum gain beta falls to about 1/170 at ss_cold, so a 0.65 MHz OTA loses 3.6 to 7.4 dB at 8 kHz
+       and the noise reaches 9.3 uVrms at ff_hot.
+     - breaks audio_band; margin on noise
+     - OTA GBW of at least 2 MHz at ss_cold and OTA noise of at most 1.4 uVrms at its input.
+     - own rows ota_gbw, audio_band, noise_gain_max; noise at every corner
+     - GBW @ota_gbw@ MHz; droop @audio_band@ dB; noise @noise@ uVrms
+   * - R2-3
+     - Input-referred offset is the OTA's offset times sum G / G1, 17 at x = -0.6, so 1.5 to 1.8 mV at
+       minimum volume.
+     - breaks offset at minimum volume
+     - x from -0.5 at minimum volume to +0.65 at maximum, input pair of 12,000 um2 a side (three attempts in
+       the design notes).
+     - offset bench at three volumes (offset, offset_min_volume, offset_max_volume; 50 seeded samples at tt)
+     - @offset_min_volume@ / @offset@ / @offset_max_volume@ mV at minimum, mid and maximum volume
+   * - R2-4
+     - A knee formed by a difference amplifier on ENV sits 3.9 to 4.3 dB above its VTH setting.
+     - knee off its setting
+     - V_CM + VTH formed from a VTH/R current into a matched resistor on the output common mode, through a
+       follower matched to the rectifier at its crest current; VTH referred to VSS.
+     - limit bench at VTH = 0.20 and 0.30 V (own rows knee_tracks_vth and knee_tracks_vth_high, within 1 dB)
+     - @knee_tracks_vth@ dB and @knee_tracks_vth_high@ dB
+   * - R2-5
+     - The output stage drives the feedback quad's total conductance, about 40 uS a side at ff_hot; at 8 uA
+       a side its gain is 3.3 and THD was -50 dB at ff_hot from the OTA.
+     - breaks thd at ff_hot
+     - Output stage at 60 uA a side with a W = 120, L = 2 driver; open-loop gain at 1 kHz under the quads'
+       load of at least 75 dB at every corner.
+     - own row ota_gain_1k (loop bench); thd at every corner
+     - @ota_gain_1k@ dB

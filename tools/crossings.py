@@ -75,13 +75,20 @@ def met(spec, value):
 
 
 def run(config, bench, corner, out):
+    """Figures of one bench at one crossing, or None if it printed none.
+
+    signoff sim exits non-zero when a row misses, so the exit status alone does not say that the
+    bench failed to run: the figures that it wrote count, and a miss shows in the table.
+    """
     folder = out / f"{bench}.{corner}"
+    values = folder / "spec" / "values.csv"
+    if values.exists():
+        values.unlink()  # a figure must come from this run
     command = ["signoff", "sim", str(config), bench, "--corner", corner, "--out", str(folder)]
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
     out.mkdir(parents=True, exist_ok=True)
     (out / f"{bench}.{corner}.log").write_text(result.stdout + result.stderr)
-    values = folder / "spec" / "values.csv"
-    if result.returncode != 0 or not values.is_file():
+    if not values.is_file():
         return bench, corner, None
     figures = {}
     with open(values, newline="") as handle:
