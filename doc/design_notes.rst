@@ -481,6 +481,13 @@ crossing near 40 kHz, and the ss_cold operating point of the loop bench went wro
 (four dividers) keeps pm_cm at 59.4 deg at ff_hot in the loop bench and brings the worst crossing alive
 286 us after release, with its peaks from 500 us on within 0.05 dB.
 
+The second ``make crossings`` run, on this circuit, reads every wakeup figure at 0.08 dB or less and every
+phase margin at 59 deg or more. One case misses: gain_span is 19.56 dB at ff, 1.62 V, 85 C and 20.0 dB
+at ss, 1.62 V, 85 C. VC is ratiometric, so its swing is a tenth smaller at 1.62 V than at 1.8 V, and the
+hot GCU pair turns the same VC into less x (x from -0.41 to +0.55 there, against -0.48 to +0.61 at ff_hot).
+A wider VC divider would raise x at every corner, but x at minimum volume sets the offset at minimum
+volume, which reads 1.41 mV against 1.5 mV. The case stays in signoff/pending as crossing_gain_span.
+
 Peak detector (revision 2)
 --------------------------
 
