@@ -488,6 +488,19 @@ hot GCU pair turns the same VC into less x (x from -0.41 to +0.55 there, against
 A wider VC divider would raise x at every corner, but x at minimum volume sets the offset at minimum
 volume, which reads 1.41 mV against 1.5 mV. The case stays in signoff/pending as crossing_gain_span.
 
+Planted fault on the new output stage
+-------------------------------------
+
+The first whole run on this circuit (``bash .ci/run`` in a clean clone at commit 4cc3e13) no longer
+caught mrc2_cross_straight: at every corner the tone bench under the fault ran past signoff's 30-minute
+limit and gave no value. With the MRC2 cross devices wired straight the feedback quad adds its
+conductances, the feedback factor rises far above the 1/27 that the compensation serves, and the
+amplifier oscillates at about 1 V peak near 160 kHz (a 60 us transient at tt), so the 8 ms tone record
+crawls. The revision-2 output stage with its 100 kOhm zero resistors is stable only for the feedback
+factors the quads can give. The fault stays, listed in signoff/pending as not caught, and a second entry
+with the same patch, mrc2_cross_straight_loop, reads pm_diff: the loop bench gives -36 deg at tt in two
+minutes (``signoff sim signoff/preamp.toml loop --corner tt`` on a patched copy).
+
 Peak detector (revision 2)
 --------------------------
 
