@@ -4,8 +4,8 @@ Design review
 The plan was reviewed before design work by reading and hand calculation, in passes that each saw only the
 specification and the plan. Each finding below was fixed in the plan and is covered by a bench or test. The
 first two tables keep the figures of the revision-1 run (commit 548731b, schematic), as tt / ss_cold /
-ff_hot unless stated. The revision-2 table gives the figures of the whole signoff run named in the README, with
-the drawn core extracted.
+ff_hot unless stated. The revision-2 table gives the figures of the whole signoff run named in the README,
+with the drawn core extracted.
 
 First review
 ------------
@@ -57,7 +57,7 @@ First review
      - margin; breaks thd at ff_hot with 5
      - Stacked long-channel switch, ENV leakage at most a tenth of I_REL, the VTH replica carries the same switch.
      - leakage bench at ff_hot
-     - ENV leakage 4.8 pA at ff_hot, misses 3.5 pA (pending)
+     - ENV leakage 4.8 pA at ff_hot, misses 3.5 pA (pending); 3.08 pA in revision 2
    * - 7
      - A 330 kHz summing-node pole against 0.7 MHz of GBW leaves 49 to 54 degrees.
      - breaks pm_diff
@@ -92,14 +92,14 @@ named below, at every CI corner in the whole signoff run.
        checks that the limited output is not clipped (THD of the limited tone).
      - own rows knee_tracks_vth (within 2 dB) and limited_unclipped (at most -26 dB)
      - knee error 0.11 / 2.12 / -0.06 dB, misses at ss_cold (pending); limited THD -33.2 / -32.7 / -32.2 dB.
-       The bench runs one VTH value so far.
+       The bench ran one VTH value in revision 1; revision 2 runs two and meets both (see R2-4).
    * - 2
      - VTH is referred to the internal VCM and VC to VMID, neither of which has a port, so a poly corner moves
        the knee by about 8 dB for one user setting.
      - VC now feeds the gain-control divider against VDD/2, which the user can make. VTH still needs a
        buffered reference or an accurate internal one.
-     - pending item vth_reference
-     - still open
+     - pending item vth_reference in revision 1
+     - still open in revision 1; revision 2 refers VTH to VSS and VC to VDD (closed, see R2-4)
    * - 3
      - At ss_cold the gain at maximum volume could fall 5 dB at 8 kHz, and every gain row is taken at 1 kHz.
      - The OTA's GBW was raised (tail current and Miller capacitor) until the cold corner meets the row.
@@ -115,7 +115,8 @@ named below, at every CI corner in the whole signoff run.
      - The offset bench runs at minimum, mid and maximum volume. A larger input pair and quads come with the
        drawn core.
      - own rows offset_min_volume and offset_max_volume, and the locked offset row at mid volume
-     - 2.54 mV at minimum (misses, pending), 0.86 mV at mid, 0.47 mV at maximum (tt, 50 seeded samples)
+     - 2.54 mV at minimum (misses, pending), 0.86 mV at mid, 0.47 mV at maximum (tt, 50 seeded samples);
+       met in revision 2, see R2-3
    * - 6
      - The VA buffer's stability was never shown.
      - The loop bench breaks the VA buffer's loop with its real quad gates and GCU load.
@@ -127,8 +128,8 @@ Revision 2
 
 The first circuit missed THD by 11 dB, and revision 2 of the plan answered it. One more reading pass, given
 the specification, the revised plan and the quad-alone measurements, raised R2-1 to R2-4; R2-5 was found
-in a revision-1 netlist with revision 2's quads. Figures are tt / ss_cold / ff_hot of RUNNAME, with the drawn
-core extracted.
+in a revision-1 netlist with revision 2's quads. Figures are tt / ss_cold / ff_hot of the CI run at commit b66d69c
+(``bash .ci/run`` in a clean clone), with the drawn core extracted.
 
 .. list-table::
    :header-rows: 1
@@ -148,7 +149,7 @@ core extracted.
        series segments a device, both quads in an isolated p-well on VCM. The VA rail, its buffer and the
        pm_va row went.
      - thd at every corner; own row quad_hd3 (MRC2 alone, at most -57 dB)
-     - thd @thd@ dB; quad_hd3 @quad_hd3@ dB
+     - thd -64.1 / -58.8 / -68.4 dB; quad_hd3 -61.8 / -57.5 / -65.6 dB
    * - R2-1
      - Each input sees all four MRC1 devices into virtual grounds, so R_in is about 6 kOhm a side and the
        1 kOhm source costs 1.3 dB at mid volume.
@@ -156,14 +157,14 @@ core extracted.
      - K1/K2 re-centred for the source loading. The plan's 7.3 gave 17.7 dB at tt in the whole amplifier,
        so it sits near 6.6 (see the design notes).
      - tone bench (function_tt, function); vc_sweep (gain_span)
-     - gain @function@ dB; span @gain_span@ dB
+     - gain 16.7 / 17.0 / 16.4 dB; span 25.0 / 26.6 / 24.3 dB
    * - R2-2
      - At maximum gain beta falls to about 1/170 at ss_cold, so a 0.65 MHz OTA loses 3.6 to 7.4 dB at 8 kHz
        and the noise reaches 9.3 uVrms at ff_hot.
      - breaks audio_band; margin on noise
      - OTA GBW of at least 2 MHz at ss_cold and OTA noise of at most 1.4 uVrms at its input.
      - own rows ota_gbw, audio_band, noise_gain_max; noise at every corner
-     - GBW @ota_gbw@ MHz; droop @audio_band@ dB; noise @noise@ uVrms
+     - GBW 15.4 / 13.3 / 16.3 MHz; droop 0.0097 / 0.018 / 0.0074 dB; noise 5.66 / 4.69 / 6.84 uVrms
    * - R2-3
      - Input-referred offset is the OTA's offset times sum G / G1, 17 at x = -0.6, so 1.5 to 1.8 mV at
        minimum volume.
@@ -171,14 +172,14 @@ core extracted.
      - x from -0.5 at minimum volume to +0.65 at maximum, input pair of 12,000 um2 a side (three attempts in
        the design notes).
      - offset bench at three volumes (offset, offset_min_volume, offset_max_volume; 50 seeded samples at tt)
-     - @offset_min_volume@ / @offset@ / @offset_max_volume@ mV at minimum, mid and maximum volume
+     - 1.33 / 0.506 / 0.286 mV at minimum, mid and maximum volume
    * - R2-4
      - A knee formed by a difference amplifier on ENV sits 3.9 to 4.3 dB above its VTH setting.
      - knee off its setting
      - V_CM + VTH formed from a VTH/R current into a matched resistor on the output common mode, through a
        follower matched to the rectifier at its crest current; VTH referred to VSS.
      - limit bench at VTH = 0.20 and 0.30 V (own rows knee_tracks_vth and knee_tracks_vth_high, within 1 dB)
-     - @knee_tracks_vth@ dB and @knee_tracks_vth_high@ dB
+     - 0.305 / 0.172 / 0.288 dB and 0.316 / 0.186 / 0.482 dB
    * - R2-5
      - The output stage drives the feedback quad's total conductance, about 40 uS a side at ff_hot; at 8 uA
        a side its gain is 3.3 and THD was -50 dB at ff_hot from the OTA.
@@ -186,4 +187,4 @@ core extracted.
      - Output stage at 60 uA a side with a W = 120, L = 2 driver; open-loop gain at 1 kHz under the quads'
        load of at least 75 dB at every corner.
      - own row ota_gain_1k (loop bench); thd at every corner
-     - @ota_gain_1k@ dB
+     - 78.3 / 78.7 / 75.9 dB

@@ -53,7 +53,63 @@ and the amplifier wakes up in under 0.5 ms (wakeup bench).
 
 ## Results
 
-RESULTS
+Figures of the CI run at commit b66d69c (`bash .ci/run` in a clean clone), at the three CI corners:
+`signoff run signoff/preamp.toml` and `signoff run signoff/core.toml`, written out by `tools/results.py`.
+Every preamp bench simulates the drawn core from its extraction (capacitance only) and the other four
+blocks from their schematics. A dash marks a corner that the row does not run. The rows down to model_gain
+are the specification's; those below it are the project's own checks of the design-review findings.
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| noise | <= 10 | uVrms | 5.656 | 4.685 | 6.837 | extracted core |
+| thd | <= -55 | dB | -64.12 | -58.75 | -68.43 | extracted core |
+| thd_level | >= 0.6 | Vpp | 0.6611 | 0.6621 | 0.6605 | extracted core |
+| gain_span | >= 20 | dB | 25.01 | 26.63 | 24.28 | extracted core |
+| limit_rise | <= 3 | dB | 0.584 | 0.6305 | 0.5671 | extracted core |
+| limit_settle | <= 10 | ms | 2.239 | 1.235 | 4.238 | extracted core |
+| offset | <= 1.5 | mV | 0.5056 | - | - | extracted core |
+| wakeup | <= 1 | dB | 0.04681 | 0.05954 | 0.04689 | extracted core |
+| power | <= 360 | uW | 292.6 | - | - | extracted core |
+| pd_current | <= 100 (stretch) | nA | - | - | 0.9408 | extracted core |
+| gain_law | <= 1 (stretch) | dB | 0.07635 | 0.1599 | 0.02762 | extracted core |
+| function_tt | >= 15 <= 17 | dB | 16.67 | - | - | extracted core |
+| function | >= 14 <= 18 | dB | 16.67 | 16.98 | 16.44 | extracted core |
+| pm_diff | >= 55 | deg | 75.82 | 83.2 | 69.81 | extracted core |
+| pm_cm | >= 55 | deg | 66.84 | 72.2 | 59.41 | extracted core |
+| model_gain | <= 0.5 | dB | not built | - | - | the model is the next issue |
+| thd_knee_margin | >= 6 | dB | 7.677 | 7.664 | 7.684 | extracted core |
+| tone_knee_margin | >= 10 | dB | 13.19 | 12.88 | 13.42 | extracted core |
+| wakeup_knee_margin | >= 10 | dB | 13.23 | 12.87 | 13.4 | extracted core |
+| knee_tracks_vth | >= -1 <= 1 | dB | 0.3051 | 0.1716 | 0.2884 | extracted core |
+| knee_tracks_vth_high | >= -1 <= 1 | dB | 0.3156 | 0.1857 | 0.4818 | extracted core |
+| limited_unclipped | <= -26 | dB | -44.42 | -41.36 | -41.62 | extracted core |
+| offset_min_volume | <= 1.5 | mV | 1.33 | - | - | extracted core |
+| offset_max_volume | <= 1.5 | mV | 0.2859 | - | - | extracted core |
+| quad_hd3 | <= -57 | dB | -61.8 | -57.49 | -65.57 | extracted core |
+| audio_band | <= 1 | dB | 0.0097 | 0.018 | 0.0074 | extracted core |
+| ota_gain_1k | >= 75 | dB | 78.26 | 78.74 | 75.92 | extracted core |
+| ota_gbw | >= 2 | MHz | 15.39 | 13.27 | 16.29 | extracted core |
+| pm_knee | >= 55 | deg | 86.52 | 86.35 | 86.5 | extracted core |
+| output_common_mode | >= -10 <= 10 | mV | -1.204 | -1.624 | -0.993 | extracted core |
+| noise_gain_max | <= 3.5 |  | 3.255 | 3.355 | 3.248 | extracted core |
+| noise_gain_mid | <= 6 |  | 5.729 | 5.931 | 5.732 | extracted core |
+| env_leakage | <= 3.5 | pA | - | - | 3.084 | extracted core |
+| pm_overdrive | >= 55 | deg | 76.23 | 77.18 | 73.91 | extracted core |
+| pm_copy | >= 55 | deg | 88.59 | 87.51 | 89.42 | extracted core |
+| startup | <= 1 | ms | 0.321 | 0.2439 | 0.362 | extracted core |
+
+The core alone (signoff/core.toml: Magic DRC with no errors, netgen LVS matched, then the extracted core
+driven from bench sources):
+
+| Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
+|---|---|---|---|---|---|---|
+| core_function | >= 14 <= 18 | dB | 16.25 | 16.46 | 16.1 | extracted |
+
+Figures in bold would miss their limit; none does. Every row that is not met or not built, and every part
+not built yet (the model, its fault, the release bench), is listed with its reason in signoff/pending, which
+CI prints, together with the planted fault that its bench can no longer finish and the one corner crossing
+that misses (see doc/crossings.rst). The verdicts of this run are SIGNOFF PASS for the core and SIGNOFF OPEN
+for the amplifier.
 
 ## Sign-off
 
