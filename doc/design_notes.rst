@@ -451,9 +451,10 @@ corner headers as ``signoff sim signoff/preamp.toml loop``, with only the output
   leave the integrator at 0.27 V at ss_cold and give the common-mode loop 62.5 deg at ff_hot.
 
 The output stage now runs 60 units a side into a driver of W = 120, L = 2 (gm/ID near 18), with about
-100 kOhm in series with each 2 pF Miller capacitor. ``signoff sim signoff/preamp.toml loop --corner C``
-reads pm_diff 75.9, 83.2 and 70.1 deg, pm_cm 67.2, 72.5 and 62.5 deg and ota_gain_1k 78.3, 78.7 and
-75.9 dB at tt, ss_cold and ff_hot. The power bench reads 292 uW at tt against 360 uW.
+100 kOhm in series with each 2 pF Miller capacitor. At commit 62ab056, ``signoff sim signoff/preamp.toml
+loop --corner C`` reads pm_diff 75.9, 83.2 and 70.1 deg, pm_cm 67.2, 72.5 and 62.5 deg and ota_gain_1k 78.3, 78.7 and
+75.9 dB at tt, ss_cold and ff_hot, and the power bench 292 uW at tt against 360 uW. The integrator
+change below (wake-up) then moved pm_cm at ff_hot to 59.4 deg (CI run at commit b66d69c).
 
 - The project's phase-margin measure read only the first unity crossing. With four times the steer
   degeneration the common-mode loop dipped below unity near 30 kHz and rose above it again up to 0.25 MHz,
@@ -486,7 +487,13 @@ phase margin at 59 deg or more. One case misses: gain_span is 19.56 dB at ff, 1.
 at ss, 1.62 V, 85 C. VC is ratiometric, so its swing is a tenth smaller at 1.62 V than at 1.8 V, and the
 hot GCU pair turns the same VC into less x (x from -0.41 to +0.55 there, against -0.48 to +0.61 at ff_hot).
 A wider VC divider would raise x at every corner, but x at minimum volume sets the offset at minimum
-volume, which reads 1.41 mV against 1.5 mV. The case stays in signoff/pending as crossing_gain_span.
+volume, which reads 1.33 mV against 1.5 mV (CI run at commit b66d69c). The case stays in signoff/pending
+as crossing_gain_span.
+
+- The first crossings table marked twelve cells "did not run" that had run: tools/crossings.py took any
+  non-zero exit of ``signoff sim`` as a failed run, and signoff sim exits non-zero when a row misses. It
+  now takes the figures that the run wrote, after deleting any left from an earlier run, and a bench that
+  writes none still reads "did not run".
 
 Planted fault on the new output stage
 -------------------------------------

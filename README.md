@@ -45,9 +45,10 @@ and sets the knee directly: a VTH of 0.25 V limits each output to a 0.25 V peak 
 mode. The benches drive both pins only this way.
 
 The off-chip coupling capacitors charge through the quads from the outputs, which the common-mode loop holds
-at VCM. After the first power-up with PD low they reach 1 % of their operating charge in about 190 ms at
-tt (startup bench, coupling_ms), with a time constant near 110 ms, and in up to 331 ms at the slowest
-corner crossing (ss, 1.62 V, 85 C; `make crossings`). A first power-up with PD held high is much slower,
+at VCM. After the first power-up with PD low they reach 1 % of their operating charge in 189 ms at tt
+(startup bench, coupling_ms, extracted core, CI run at commit b66d69c), with a time constant near 110 ms,
+and in up to 331 ms at the slowest corner crossing (ss, 1.62 V, 85 C; `make crossings` at commit
+eb8d35b, extracted core). A first power-up with PD held high is much slower,
 since only the keepers charge them from VCM on IBIAS alone. After that, power-down keeps them charged,
 and the amplifier wakes up in under 0.5 ms (wakeup bench).
 
