@@ -168,6 +168,103 @@ def worst_peak_error_db(peak_times, peak_values, start, final):
     return float(np.max(np.abs(20 * np.log10(chosen / final))))
 
 
+def _vertex(time, wave, index):
+    """Height of a parabola through a sample and its neighbours, kept within one sample either side."""
+    if index == 0 or index == time.size - 1:
+        return wave[index]
+    t1, y1 = time[index], wave[index]
+    left, right = time[index - 1] - t1, time[index + 1] - t1
+    slope_left = (wave[index - 1] - y1) / left
+    slope_right = (wave[index + 1] - y1) / right
+    curve = (slope_left - slope_right) / (left - right)
+    if curve >= 0:
+        return y1
+    tilt = slope_left - curve * left
+    offset = min(max(-tilt / (2 * curve), left), right)
+    return y1 + tilt * offset + curve * offset * offset
+
+
+def swing_envelope(time, value, frequency, start, stop=None, least_points=16):
+    """Half the peak-to-peak swing in windows of one period stepped by half a period from start.
+
+    Each window holds one crest of either sign when start lies on a zero crossing of the tone, so a
+    slowly moving offset drops out. The windows' centre times are returned with the swings.
+    """
+    time, value = _checked_record(time, value)
+    if not frequency > 0:
+        raise MeasureError("a positive frequency is needed")
+    period = 1 / frequency
+    stop = time[-1] if stop is None else min(stop, time[-1])
+    if start < time[0] or stop - start < period * (1 - 1e-9):
+        raise MeasureError(f"{start:.4g} to {stop:.4g} s does not hold one period inside the record")
+    count = int(math.floor((stop - start) / (period / 2) + 1e-6)) - 1
+    centres, swings = [], []
+    for number in range(count):
+        low = start + number * period / 2
+        inside = np.flatnonzero((time >= low) & (time <= low + period))
+        if inside.size < least_points:
+            raise MeasureError(f"{inside.size} points in the period from {low:.4g} s, {least_points} needed")
+        top = _vertex(time, value, inside[np.argmax(value[inside])])
+        bottom = -_vertex(time, -value, inside[np.argmin(value[inside])])
+        centres.append(low + period / 2)
+        swings.append((top - bottom) / 2)
+    return np.array(centres), np.array(swings)
+
+
+def _checked_peaks(peak_times, peak_values):
+    peak_times = np.asarray(peak_times, dtype=float)
+    peak_values = np.asarray(peak_values, dtype=float)
+    if peak_times.ndim != 1 or peak_times.shape != peak_values.shape:
+        raise MeasureError("peak times and values must be equal 1-D records")
+    if not (np.all(np.isfinite(peak_times)) and np.all(np.isfinite(peak_values))):
+        raise MeasureError("peak record holds NaN or infinity")
+    if np.any(np.diff(peak_times) <= 0):
+        raise MeasureError("peak times must rise strictly")
+    return peak_times, peak_values
+
+
+def steady_level(peak_times, peak_values, start, stop, tolerance_db, least=4):
+    """Mean peak magnitude between start and stop, refused unless every peak there lies within tolerance_db of it."""
+    peak_times, peak_values = _checked_peaks(peak_times, peak_values)
+    chosen = peak_values[(peak_times >= start) & (peak_times <= stop)]
+    if chosen.size < least:
+        raise MeasureError(f"{chosen.size} peaks between {start:.4g} and {stop:.4g} s, {least} needed")
+    if np.any(chosen <= 0):
+        raise MeasureError("peak magnitudes must be positive")
+    level = float(np.mean(chosen))
+    spread = float(np.max(np.abs(20 * np.log10(chosen / level))))
+    if spread > tolerance_db:
+        raise MeasureError(f"peaks spread {spread:.3g} dB about their mean, more than {tolerance_db:g} dB: not steady")
+    return level
+
+
+def envelope_entry(peak_times, peak_values, step_time, final, tolerance_db, hold=4):
+    """Time after step_time from which every later peak lies within tolerance_db of final.
+
+    The entry is interpolated in dB between the last peak outside the band and the next one. If the
+    first peak after the step is already inside, its own time is taken. At least hold peaks must lie
+    inside the band at the end, so a record that stops before the envelope has settled fails.
+    """
+    peak_times, peak_values = _checked_peaks(peak_times, peak_values)
+    if not (math.isfinite(final) and final > 0 and tolerance_db > 0):
+        raise MeasureError("a positive final value and tolerance are needed")
+    after = peak_times > step_time
+    times, values = peak_times[after], peak_values[after]
+    if times.size < hold + 1:
+        raise MeasureError(f"{times.size} peaks after the step, {hold + 1} needed")
+    if np.any(values <= 0):
+        raise MeasureError("peak magnitudes must be positive")
+    error = np.abs(20 * np.log10(values / final))
+    outside = np.flatnonzero(error > tolerance_db)
+    if outside.size == 0:
+        return float(times[0] - step_time)
+    last = outside[-1]
+    if last >= times.size - hold:
+        raise MeasureError(f"envelope is {error[-1]:.3g} dB from its final value near the end of the record")
+    share = (error[last] - tolerance_db) / (error[last] - error[last + 1])
+    return float(times[last] + share * (times[last + 1] - times[last]) - step_time)
+
+
 # START-UP
 
 def entry_time(time, value, final, tolerance, hold=0.0):

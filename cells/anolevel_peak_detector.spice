@@ -64,8 +64,12 @@ Xrelease_ndiode8 release_nbias release_nbias VSS VSS sky130_fd_pr__nfet_01v8 w=1
 
 * PEAK FOLLOWERS
 * The two followers are fingers on one source diffusion, which halves their junction on ENV.
-Xattack_limit1 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 4 nA, attack slew
+Xattack_limit1 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; about 12 nA, attack slew
 Xattack_limit2 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xattack_limit3 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xattack_limit4 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xattack_limit5 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
+Xattack_limit6 attack attack_pbias VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
 Xfollower_p attack OUTP env VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.0609 pd=1.42 ps=0.29 ; narrow for a small source junction
 Xfollower_n attack OUTN env VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=2 ad=0.1218 as=0.0609 pd=1.42 ps=0.29
 

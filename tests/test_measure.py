@@ -150,6 +150,129 @@ def test_worst_peak_error_picks_largest_either_side():
         measure.worst_peak_error_db(times, [1, 1, 1, 1], 0.5, 1.0)
 
 
+
+def test_swing_envelope_ignores_a_moving_offset_of_either_sign():
+    time = np.linspace(0, 20e-3, 1001)
+    for sign in (1, -1):
+        wave = 0.3 * np.sin(2 * np.pi * 1e3 * time) + sign * 0.02 * np.exp(-time / 20e-3)
+        centres, swings = measure.swing_envelope(time, wave, 1e3, 2e-3)
+        assert centres[0] == pytest.approx(2.5e-3)
+        assert np.diff(centres) == pytest.approx(np.full(centres.size - 1, 0.5e-3))
+        assert swings == pytest.approx(np.full(swings.size, 0.3), rel=2e-3)
+
+
+def test_swing_envelope_follows_a_step_and_a_decay():
+    time = np.linspace(0, 20e-3, 2001)
+    amplitude = np.where(time < 10e-3, 0.02, 0.2 * np.exp(-(time - 10e-3) / 4e-3))
+    centres, swings = measure.swing_envelope(time, amplitude * np.sin(2 * np.pi * 1e3 * time), 1e3, 4e-3)
+    before = centres < 9.5e-3
+    assert swings[before] == pytest.approx(np.full(np.count_nonzero(before), 0.02), rel=2e-3)
+    after = centres > 10.5e-3
+    crests = np.exp(-0.75e-3 / 4e-3)
+    assert swings[after] * np.exp((centres[after] - 10.5e-3) / 4e-3) == pytest.approx(
+        np.full(np.count_nonzero(after), 0.2 * (np.exp(-0.25e-3 / 4e-3) + crests) / 2), rel=3e-3)
+
+
+def test_swing_envelope_fails_on_sparse_short_or_garbled_records():
+    time, wave = sine(points=10)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_envelope(time, wave, 1e3, 0.0)
+    time, wave = sine()
+    with pytest.raises(measure.MeasureError):
+        measure.swing_envelope(time, wave, 1e3, 5.5e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_envelope(time, wave, 1e3, -1e-3)
+    with pytest.raises(measure.MeasureError):
+        measure.swing_envelope(time, wave, 0.0, 0.0)
+    wave[40] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.swing_envelope(time, wave, 1e3, 0.0)
+
+
+def envelope(step_time, start_db, slope_db_per_ms, count=400, final=0.2):
+    """Peaks every 0.5 ms whose level moves linearly in dB from start_db towards the final value."""
+    times = step_time + 0.25e-3 + np.arange(count) * 0.5e-3
+    level = start_db + slope_db_per_ms * (times - step_time) * 1e3
+    level = np.where(np.sign(level) == np.sign(start_db), level, 0.0)
+    return times, final * 10 ** (level / 20)
+
+
+def test_envelope_entry_falling_from_above():
+    times, values = envelope(10e-3, 12.0, -6.0)
+    assert measure.envelope_entry(times, values, 10e-3, 0.2, 3.0) == pytest.approx(1.5e-3, abs=1e-9)
+    assert measure.envelope_entry(times, values, 10e-3, 0.2, 6.0) == pytest.approx(1.0e-3, abs=1e-9)
+    assert measure.envelope_entry(times, values, 9e-3, 0.2, 3.0) == pytest.approx(2.5e-3, abs=1e-9)
+
+
+def test_envelope_entry_rising_from_below():
+    times, values = envelope(0.0, -11.0, 0.1)
+    assert measure.envelope_entry(times, values, 0.0, 0.2, 4.0) == pytest.approx(70e-3, abs=1e-9)
+
+
+def test_envelope_entry_takes_the_last_exit():
+    times, values = envelope(0.0, 12.0, -6.0, count=20)
+    late = values.copy()
+    late[8] = 0.2 * 10 ** (4 / 20)
+    assert measure.envelope_entry(times, late, 0.0, 0.2, 3.0) == pytest.approx(4.25e-3 + 0.5e-3 / 4, abs=1e-9)
+    early = values.copy()
+    early[1] = 0.2 * 10 ** (2 / 20)
+    assert measure.envelope_entry(times, early, 0.0, 0.2, 3.0) == pytest.approx(1.5e-3, abs=1e-9)
+
+
+def test_envelope_entry_already_inside_takes_the_first_peak():
+    times, values = envelope(0.0, 2.0, -1.0, count=20)
+    assert measure.envelope_entry(times, values, 0.0, 0.2, 3.0) == pytest.approx(0.25e-3)
+
+
+def test_envelope_entry_fails_unsettled_short_or_garbled():
+    times, values = envelope(0.0, -11.0, 0.1, count=142)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_entry(times, values, 0.0, 0.2, 4.0)
+    times, values = envelope(0.0, 12.0, -6.0, count=20)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_entry(times, values, times[-3], 0.2, 3.0)
+    for final in (0.0, -0.2, math.nan):
+        with pytest.raises(measure.MeasureError):
+            measure.envelope_entry(times, values, 0.0, final, 3.0)
+    garbled = values.copy()
+    garbled[5] = math.nan
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_entry(times, garbled, 0.0, 0.2, 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_entry(times[::-1], values, 0.0, 0.2, 3.0)
+    with pytest.raises(measure.MeasureError):
+        measure.envelope_entry(times, values[:-1], 0.0, 0.2, 3.0)
+
+
+def test_steady_level_is_the_mean_inside_the_window():
+    times = np.arange(1, 21) * 0.5e-3
+    values = np.where(times < 5e-3, 0.05, 0.2)
+    values[-1] = 0.3
+    assert measure.steady_level(times, values, 5e-3, 9.6e-3, 0.1) == pytest.approx(0.2)
+    assert measure.steady_level(times, values, 0.0, 4.9e-3, 0.1) == pytest.approx(0.05)
+
+
+def test_steady_level_refuses_a_moving_record_in_either_order():
+    times = np.arange(1, 9) * 0.5e-3
+    for values in ([1.0] * 7 + [1.2], [1.2] + [1.0] * 7):
+        with pytest.raises(measure.MeasureError):
+            measure.steady_level(times, values, 0.0, 1.0, 0.5)
+        assert measure.steady_level(times, values, 0.0, 1.0, 2.0) == pytest.approx(1.025)
+
+
+def test_steady_level_fails_on_few_or_bad_peaks():
+    times = np.arange(1, 9) * 0.5e-3
+    values = np.ones(8)
+    with pytest.raises(measure.MeasureError):
+        measure.steady_level(times, values, 0.0, 1.2e-3, 0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.steady_level(times, -values, 0.0, 1.0, 0.5)
+    garbled = values.copy()
+    garbled[2] = math.inf
+    with pytest.raises(measure.MeasureError):
+        measure.steady_level(times, garbled, 0.0, 1.0, 0.5)
+
+
 # START-UP
 
 def test_entry_time_of_exponential():
