@@ -2,11 +2,12 @@ CONFIG := signoff/preamp.toml
 CONFIGS := signoff/core.toml signoff/preamp.toml
 LAYOUT := build/gds/anolevel_core.gds
 PYTHON_EXE ?= python3
-BENCHES := tone noise thd quad vc_sweep limit offset wakeup power pd loop core startup leakage
+BENCHES := tone noise thd quad vc_sweep limit offset wakeup power pd loop core startup leakage \
+	model release rejection input swing noise_density
 JOBS ?= 6
 PYTHON ?= python3
 
-.PHONY: sim sim-runs test pytest layout layout-png signoff gmid crossings clean FORCE
+.PHONY: sim sim-runs test pytest layout layout-png signoff gmid crossings records datasheet clean FORCE
 
 sim: layout
 	$(MAKE) --no-print-directory -j$(JOBS) sim-runs
@@ -39,6 +40,19 @@ signoff:
 
 crossings:
 	$(PYTHON) tools/crossings.py --jobs $(JOBS)
+
+records: layout
+	$(PYTHON) tools/records.py
+
+# Figure tables and plots of the datasheet, from a whole run of both configurations
+DATASHEET_RUN ?= build/signoff
+DATASHEET_COMMIT ?= $(shell git rev-parse --short HEAD)
+DATASHEET_NAME ?= signoff run
+
+datasheet:
+	$(PYTHON) tools/datasheet.py --preamp $(DATASHEET_RUN)/preamp --core $(DATASHEET_RUN)/core \
+		--commit $(DATASHEET_COMMIT) --run "$(DATASHEET_NAME)"
+	$(PYTHON) tools/plots.py --preamp $(DATASHEET_RUN)/preamp --commit $(DATASHEET_COMMIT) --run "$(DATASHEET_NAME)"
 
 gmid:
 	$(PYTHON) tools/gmid_tables.py --pdk-root $(PDK_ROOT) --out gmid

@@ -584,3 +584,255 @@ so release at ss_cold is about 30 % faster than in revision 1.
      - 1.86
      - 1.81
      - 3.08
+
+Attack and release
+------------------
+
+The release bench runs the whole amplifier at maximum volume with VTH = 0.25 V and the usual microphone.
+An AC run at 1 kHz gives the differential gain A_max, and 2 VTH / A_max is the input amplitude at which
+the unlimited output peak per side would equal VTH. One transient then holds a 1 kHz tone 23 dB under
+that amplitude for 10 ms, steps it 35 dB up, holds it for 30 ms and steps it 35 dB down. Both steps fall
+on zero crossings of the tone, and the time step is 10 us.
+
+- Attack is the time from the step up until every later crest of the differential output lies within
+  3 dB of the limited level.
+- Release is the time from the step down until the envelope lies within 4 dB of the low level before
+  the step up, and stays there.
+
+Levels and release are read from half the peak-to-peak swing in windows of one period, stepped by half
+a period. Each level must hold within 0.5 dB over the 4 ms before the next step. The run stops once ENV
+has fallen 30 mV under VTHR after the step down, which is well past the release point, and at the latest
+250 ms after the step down. If no release point lies in the record by then, the bench fails and prints
+no figure. The bound is only a lower limit on release, and printed as release_ms it would read as a
+measurement in the results table. A run takes about two minutes a corner (107 to 132 s at the three CI
+corners), and a 5 us step moves attack by 0.01 ms and release by 0.03 ms at tt.
+
+Design
+~~~~~~
+
+ENV must slew from about 160 mV under VTHR at the low level to about 13 mV over it in the limited
+state, at I_ATT / C_E. The first cut's 4 nA gave attack 2.49, 3.30 and 2.11 ms at tt, ss_cold and
+ff_hot (20 us step). Six limit units (about 12 nA) give 1.00, 1.12 and 1.10 ms.
+
+Release is the time ENV takes to fall at I_REL / C_E through the range between about 10.6 and 4 dB of
+compression. The E and VMID devices of the gain-control pair are matched and in weak inversion, so the
+compression is 20 log(1 + exp((E - VMID)/nU_T)) and that range is about 1.4 nU_T of E. With G_E near 4
+it is 11.4 mV of ENV (release bench, tt). ENV falls at 0.85 mV/ms there, so release is 13.5 ms, and
+10.3 ms at ss_cold, where the bleed is 49 pA.
+
+The same slope sets the settling tail of the limit bench. The followers conduct only near the crests,
+so their mean conductance at the limited level is I_REL / U_T, and the tail has
+tau = C_E U_T / (I_REL (1 + L)). The loop gain L is the slope of the compression curve times the output
+peak, so (1 + L) times the release range of ENV does not depend on G_E, and release over tau stays near
+10 whatever C_E, I_REL and G_E are. Release over limit_settle reads 6.0 at tt, 8.3 at ss_cold and 3.6 at
+ff_hot on the first cut. Release of at least 50 ms at ss_cold is five times the first cut's, and the
+tail at ff_hot then outlasts the 10 ms of limit_settle.
+
+.. list-table:: Attempts (release bench at ss_cold and ff_hot, limit bench at ff_hot, attempt 1 at a 20 us step)
+   :header-rows: 1
+
+   * - attempt
+     - change against the first cut
+     - figures
+     - result
+   * - 1
+     - I_ATT x3, I_REL / 3 (24 bias diodes), G_E / 2 (2.25 MOhm, offset current doubled)
+     - attack 1.39 and 0.08 ms, release 50.8 and 68.3 ms, limit_settle 13.2 ms, knee errors 0.95 and
+       0.91 dB at ff_hot
+     - limit_settle and attack missed at ff_hot
+   * - 2
+     - I_ATT x3, I_REL / 2 (16 bias diodes)
+     - attack 1.25 and 1.12 ms, release 19.0 and 27.2 ms, limit_settle 7.2 ms, knee errors 1.07 and
+       1.09 dB at ff_hot
+     - release and both knee rows missed
+   * - 3
+     - I_ATT x3
+     - see the table below
+     - release missed, every other row met
+
+We keep attempt 3. The release row is out of reach with this peak detector. Its best figure on a
+circuit that meets every other row is 10.3 ms at ss_cold.
+
+.. list-table:: Attempt 3 (signoff sim, one bench at one corner)
+   :header-rows: 1
+
+   * - figure
+     - tt
+     - ss_cold
+     - ff_hot
+   * - release.attack_ms (0.5 to 2)
+     - 1.00
+     - 1.12
+     - 1.10
+   * - release.release_ms (50 to 200)
+     - 13.5
+     - 10.3
+     - 15.2
+   * - release.overshoot_db
+     - 4.46
+     - 5.25
+     - 3.27
+   * - limit.rise_db
+     - 0.60
+     - 0.69
+     - 0.57
+   * - limit.settle_ms
+     - 2.24
+     - 1.24
+     - 4.24
+   * - limit.knee_err_db, knee_err_high_db
+     - 0.29, 0.26
+     - 0.11, 0.10
+     - 0.29, 0.44
+   * - limit.limited_thd_db
+     - -44.4
+     - -41.4
+     - -41.6
+   * - wakeup.peak_err_db
+     - 0.047
+     - 0.049
+     - 0.048
+   * - thd.thd_db
+     - -64.1
+     - -58.8
+     - -68.4
+
+The leakage bench reads 3.08 pA at ff_hot. The loop bench reads pm_knee 86.5 deg at tt, and the power
+bench 292.6 uW. C_E stays at 50 pF in four plates (0.025 mm2).
+
+A release that meets the row needs a discharge that the followers' conductance does not set. Two ways
+are open: a bleed steered by E, so that it falls as the gain recovers, or a rectifier with gain ahead of
+the followers, which divides U_T in tau. Neither was built.
+
+Failures met
+~~~~~~~~~~~~
+
+- The first envelope took single crests. After the step down the coupling capacitors leave a
+  differential offset of about 11 mV on a compressed swing of 10 mV (tt), so crests of one sign read
+  4 dB from the final level and those of the other 17 dB or more, and release read 16.8 ms where the
+  swing gives 13.5 ms. Half the peak-to-peak swing of each period removes the offset.
+- With one-period windows the first envelope sample lies 0.5 ms after the step. In attempt 1 at ff_hot
+  it already lay inside the 3 dB band, and the bench printed exactly 0.5 ms, the row's minimum. Attack is
+  now read on single crests and reads 0.08 ms there.
+- At 12 dB over the knee the outputs clip at 0.80 to 1.0 V differential, so the overshoot over the
+  limited level is only 3.27 dB at ff_hot. Any change that raises the limited level by 0.3 dB there (a
+  lower G_E, as in attempt 1) brings the clipped overshoot inside 3 dB, and attack then reads under
+  0.1 ms.
+- Halving I_REL slows ENV near the knee, where the loop gain is small, and the limit bench's 20 ms
+  knee-search records then read the knee 1.07 dB high at ff_hot.
+- ngspice prints "Too many iterations without convergence" when a stop condition interrupts a
+  transient, as it does for a real failure. The bench accepts a record that ends early only when its log
+  also reports the condition.
+
+Model
+-----
+
+The model solves the closed loop at 1 kHz as a nodal network of INP, INN, SUMP and SUMN, with the OTA's
+measured open-loop gain and the output common mode held. Each quad enters as four device-group
+conductances (fixed and cross, P and N half) at VDS = 0 against the cross-gate voltage. The tables are
+interpolated rather than fitted, because they carry the lvt devices' mobility reduction and subthreshold
+tail as the PDK models them. The source is R_S in series with the 1 uF coupling capacitor a side, read
+from the benches' microphone model. Noise adds 4kT g for every device group, the two source resistors
+and the OTA's input density through the same network, integrated from 100 Hz to 8 kHz. The envelope
+loop integrates C_E dENV/dt = I_follower - I_REL with the followers' measured I-V, and closes through
+V1 and V2 against ENV. Every parameter comes from a block bench at the corner that signoff gives.
+
+.. list-table::
+   :header-rows: 1
+
+   * - block bench
+     - blocks
+     - measures
+   * - quads
+     - anolevel_core, anolevel_bias
+     - the four group conductances of each quad, terminals held at VCM, gates swept
+   * - peak detector
+     - anolevel_peak_detector, anolevel_bias
+     - VTHR against VTH, I_REL and E against a source on ENV, C_E, follower current against gate and ENV
+   * - gain control
+     - anolevel_gain_control, anolevel_peak_detector, anolevel_bias
+     - V1 and V2 against VC with ENV at rest, and against ENV at maximum volume
+   * - OTA
+     - anolevel_core, anolevel_output_stage, anolevel_bias
+     - open-loop gain at 1 kHz at each volume's gates, its response, input noise density
+   * - pair mismatch
+     - 64 pairs of input pair fingers
+     - Pelgrom coefficient with the PDK's mismatch on, at the pair's finger current
+
+The model bench then runs the whole amplifier in AC at the 13 vc_sweep settings and prints the largest
+difference. It read 0.004, 0.007 and 0.002 dB at tt, ss_cold and ff_hot (``signoff sim`` of the model
+bench, build/records_CORNER, before the attack comparison was added). The model's noise read 5.78, 4.79
+and 6.98 uVrms against the noise bench's 5.66, 4.69 and 6.84. Its offset sigma at tt read 1.33, 0.50 and
+0.29 mV at minimum, mid and maximum volume, with the input pair alone as the OTA's offset, against the
+offset bench's 1.33, 0.51 and 0.29 mV.
+
+The model's ANSI S3.22 release is 13.9 ms at tt. ENV rests about 160 mV under VTHR, and with G_E near 5
+the limiting range spans only about 40 mV of ENV, so the gain is within 4 dB of its final value after ENV
+has fallen about 18 mV.
+
+- A DC sweep of the follower gate fell back to gmin stepping at every point and took 15 minutes at tt.
+  The gate is ramped up and down in a transient and the two ramps are averaged, which cancels the gate
+  capacitance's current. Above 1 pA it agrees with the DC sweep within 0.1 %.
+- The gain control bench without the peak detector gave VMID 0.899 V, against 0.882 V with it, because
+  the envelope amplifier's gain resistor loads VMID. VMID is the pair's reference, so the bench now holds
+  ENV with a source and lets the peak detector drive E.
+- The OTA noise run in the same deck as its 13 gain points left no noise plot. It runs in its own deck.
+- The input pair's finger count included the load replica, which also hangs on the summing nodes
+  (102 fingers a side instead of 96). Only devices between TAIL and O1 are counted.
+- The VC sweep's step was printed with six decimals, so at ff_hot the sweep ended 48 uV under maximum
+  volume and the model refused that setting. The step is printed to nine digits.
+- An off MRC2 cross group reads about -37 pS at 1 kHz (channel and overlap capacitance). Negative values
+  within 1e-4 of the largest conductance are taken as zero, and larger ones are refused.
+
+Second planted circuit fault
+----------------------------
+
+mrc1_finger_count wires the last fixed-gate finger of MRC1 to the INN half, in the schematic and the
+layout script alike. The INP half then has three fixed fingers and the INN half five, and the sum of
+both halves' currents hardly changes. The tone bench under the patch reads 15.9 dB at tt, inside both
+function rows (``signoff sim`` of the tone bench on a patched copy). The model's quad bench reads each
+device group of each half, and g1_imbalance_pct reads -141.7 % at tt against the row's 1 %, with
+gain_err_db still 0.008 dB (``signoff sim`` of the model bench on a patched copy). The model's noise at
+maximum volume rises from 5.78 to 6.08 uVrms and its offset sigma at minimum volume from 1.33 to 1.64 mV.
+
+The tone bench now has a 6-minute limit in place of signoff's 30 minutes. It takes 71 s at tt and 85 s at
+ss_cold, and under mrc2_cross_straight it ran into the limit at every corner, which made the faults
+check take 31 minutes of the CI run at commit b66d69c.
+
+Output swing at the highest knee
+--------------------------------
+
+The swing bench drives a 1 kHz tone 12 dB over the knee at maximum volume with VTH = 0.30 V, the top of
+the knee range. Each output then swings about 0.33 V about VCM, and at ff_hot the THD reads -26.3 dB, with
+HD3 at -26.5 dB and HD5 at -40.9 dB (``signoff sim`` of the swing bench at ff_hot). The symmetric odd
+harmonics point at both outputs flattening near the ends of their swing, not at the limiting loop. It
+reads -42.8 dB at tt and -40.8 dB at ss_cold. The row stays in signoff/pending. The output stage was not
+changed for it. At VTH = 0.20 V the limit bench's limited output reads -41.6 dB at ff_hot.
+
+Model attack against the transistors
+------------------------------------
+
+The model bench runs the release bench's transistor transient in its own folder and prints the gap of the
+model's ANSI S3.22 attack and release against it. The rows allow 25 % either way.
+
+- First attempt: the model let each output swing to the rails. Its attack read 1.28, 1.34 and 1.75 ms
+  against the transistors' 1.00, 1.12 and 1.10 ms at tt, ss_cold and ff_hot (+27, +20 and +59 %). The
+  transistor outputs clip at 0.80 to 1.0 V differential after the step up, which shortens the overshoot
+  that the attack waits out.
+- Second attempt: an open-loop OTA block bench with the quads' load and the maximum-volume gates ramps
+  the drive to 0.3 V either way and holds it, and the model clips each output at the two limits it reads.
+  The attack gap reads +16.2, +4.6 and -99.6 % and the release gap +2.5, +3.3 and +6.3 % (``signoff sim``
+  of the model bench, build/compare_CORNER). At ff_hot the limits add to 0.751 V, 2.7 dB over the limited
+  level of 0.550 V, so the model's clipped output is inside the 3 dB band at once. Each clipped transistor
+  crest starts with a spike of about 0.80 V before it flattens at 0.75 V, and the transistor attack of
+  1.10 ms is the time when those spikes fall under 0.777 V. The model's and the transistors' ENV agree
+  within about 5 mV over the first 2 ms after the step, so the loop itself is modelled. The row stays in
+  signoff/pending.
+- A DC sweep of the open-loop OTA hung for over 7 minutes at tt, because the outputs reach the rails within
+  one step. The drive is ramped and held in a transient (about 10 s), and the limits are read from the
+  second half of each hold, after the kinks where the ramp turns.
+- At ss_cold the block bench lets the upper side swing to 1.117 V while the transistors clip near 0.97 V
+  differential. The attack gap is small there because the overshoot is well above 3 dB.
+
+The records in doc/records were written by ``tools/records.py --reuse`` from the parameters of those three
+model bench runs.

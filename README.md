@@ -130,6 +130,8 @@ make layout    # the core's GDS into build/gds (gdstk), never committed
 make sim       # the whole amplifier at typical, one bench a job, then the results table
 make test      # pytest, the layout, then signoff run for both configurations, then signoff/pending
 make crossings # outside CI: each block's shortest bench at the corner crossings, into doc/crossings.rst
+make records   # outside CI: the model bench at each corner, then the model's long records into doc/records
+make datasheet # the datasheet's figure tables and plots from a whole run (DATASHEET_RUN, DATASHEET_COMMIT)
 ```
 
 They need ngspice, the sky130A PDK under `$PDK_ROOT`, Magic, netgen, `signoff` and Python 3 with numpy,
@@ -143,10 +145,12 @@ PYTHON_EXE=python-with-klayout` redraws doc/anolevel_core.png.
 |---|---|
 | cells/ | one SPICE subcircuit a block, and the top anolevel_preamp that wires them |
 | layout/anolevel_core.py | the gdstk script that draws the matched core |
-| benches/ | ngspice testbenches, their post-processing and the limit command bench |
-| anolevel/measure.py | THD, peak, settling, knee, start-up, phase-margin and noise measurements used by the benches |
+| benches/ | ngspice testbenches, their post-processing, and the limit, release and model command benches |
+| anolevel/measure.py | THD, peak, settling, knee, start-up, phase-margin, noise and envelope measurements used by the benches |
+| anolevel/model.py, anolevel/blocks.py | the Python model and the block benches that give its parameters at each corner |
 | signoff/ | both sign-off configurations, the locked limits and the pending list |
 | crossings/ | the corner crossings that `make crossings` runs |
-| tools/ | the results table, the crossings runner, the layout picture and the gm/ID table generator |
+| tools/ | the results table, the crossings runner, the model records, the datasheet tables and plots, the layout picture and the gm/ID table generator |
 | tests/ | pytest tests of the measurements and cell netlists; tests/faults holds the planted faults' patches |
-| doc/ | design review, design notes, crossings table and the layout picture |
+| doc/ | datasheet with its generated figure tables and plots, design review, design notes, crossings table and the layout picture |
+| doc/records/ | the model's long records at each corner (0.5 s release, SNR and limiting transfer), written by `make records` |
