@@ -186,6 +186,12 @@ def test_values_refuse_blank_or_garbled(tmp_path, value):
         datasheet.read_values(path)
 
 
+def test_values_read_a_statistic_by_its_corner(tmp_path):
+    path = tmp_path / "values.csv"
+    path.write_text('row,where,value,unit,netlist\noffset,"tt, sigma of 50 samples",0.51,mV,schematic\n')
+    assert datasheet.read_values(path)["offset"] == {"tt": [0.51]}
+
+
 def test_values_need_their_file(tmp_path):
     with pytest.raises(datasheet.SheetError):
         datasheet.read_values(tmp_path / "values.csv")

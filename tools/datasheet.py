@@ -160,8 +160,9 @@ def read_values(path):
                                      f"{record['value']!r}, not a number") from None
                 if not math.isfinite(number):
                     raise SheetError(f"{path}: row {record['row']} at {record['where']} is not finite")
-                words = (record["where"] or "").split()
-                if not words:
+                # "tt sample 3" for a sample, "tt, sigma of 50 samples" for a statistic
+                words = re.split(r"[,\s]+", (record["where"] or "").strip())
+                if not words[0]:
                     raise SheetError(f"{path}: row {record['row']} has no corner")
                 values.setdefault(record["row"], {}).setdefault(words[0], []).append(number)
     except OSError as error:

@@ -63,7 +63,8 @@ def release_rows(parameters):
     envelope = model.Envelope(amplifier, KNEE)
     times, levels, values, _, durations = model.release_run(amplifier, KNEE)
     up, down = durations[0], durations[0] + durations[1]
-    crests = np.arange(up + 0.25e-3, times[-1], 0.5e-3)
+    # The record opens with the low level, so that it holds both steps.
+    crests = np.arange(0.25e-3, times[-1], 0.5e-3)
     rows = []
     for index, crest in enumerate(crests):
         near = crest - up < DETAIL or 0 <= crest - down < DETAIL

@@ -3,6 +3,7 @@
 import argparse
 import csv
 import pathlib
+import re
 import sys
 import tomllib
 
@@ -45,7 +46,8 @@ def read_values(paths):
                     number = float(record["value"])
                 except (KeyError, TypeError, ValueError):
                     sys.exit(f"results: {path}: unreadable record {record}")
-                corner = record["where"].split(",")[0].strip()
+                # "tt sample 3" for a sample, "tt, sigma of 50 samples" for a statistic
+                corner = re.split(r"[,\s]+", record["where"].strip())[0]
                 values.setdefault(record["row"], {}).setdefault(corner, []).append(number)
     return values
 

@@ -13,6 +13,10 @@ knee. This is revision 2 of the plan: MRC2 is eight series segments a device, an
 isolated p-well on VCM. The core (quads, input pair, tail and first-stage loads) is drawn; every other
 block is a schematic.
 
+A Python model (anolevel/model.py) takes its parameters from block benches at each corner and carries the
+records that are too long for the transistors: a 0.5 s release and SNR against input level. The datasheet
+for integrators is doc/datasheet.rst.
+
 ```
           1 uF      MRC1 (V1)                                       MRC2 (V2)
  mic --R_S--||-- INP --[quad]-- SUMP -->+----------------------+-- OUTP --+--[quad]--> SUMN
@@ -54,11 +58,14 @@ and the amplifier wakes up in under 0.5 ms (wakeup bench).
 
 ## Results
 
-Figures of the CI run at commit b66d69c (`bash .ci/run` in a clean clone), at the three CI corners:
-`signoff run signoff/preamp.toml` and `signoff run signoff/core.toml`, written out by `tools/results.py`.
-Every preamp bench simulates the drawn core from its extraction (capacitance only) and the other four
-blocks from their schematics. A dash marks a corner that the row does not run. The rows down to model_gain
-are the specification's; those below it are the project's own checks of the design-review findings.
+Figures of the CI run at commit 701731a (`bash .ci/run` in a clean clone, about 38 minutes), at the three
+CI corners: `signoff run signoff/preamp.toml` and `signoff run signoff/core.toml`, written out by
+`tools/results.py`. Every preamp bench simulates the drawn core from its extraction (capacitance only) and
+the other four blocks from their schematics. The model rows compare the Python model, whose parameters come
+from block benches in the same run, with the transistors. A dash marks a corner that the row does not run,
+and a range gives the least and greatest of the mismatch samples (PSRR and CMRR, 10 a corner). The rows
+down to model_gain are the specification's, and those below it are the project's own: bench conditions,
+design-review cases, attack and release, the model's checks and the datasheet's figures.
 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
@@ -66,24 +73,24 @@ are the specification's; those below it are the project's own checks of the desi
 | thd | <= -55 | dB | -64.12 | -58.75 | -68.43 | extracted core |
 | thd_level | >= 0.6 | Vpp | 0.6611 | 0.6621 | 0.6605 | extracted core |
 | gain_span | >= 20 | dB | 25.01 | 26.63 | 24.28 | extracted core |
-| limit_rise | <= 3 | dB | 0.584 | 0.6305 | 0.5671 | extracted core |
-| limit_settle | <= 10 | ms | 2.239 | 1.235 | 4.238 | extracted core |
-| offset | <= 1.5 | mV | 0.5056 | - | - | extracted core |
-| wakeup | <= 1 | dB | 0.04681 | 0.05954 | 0.04689 | extracted core |
+| limit_rise | <= 3 | dB | 0.5995 | 0.6924 | 0.5681 | extracted core |
+| limit_settle | <= 10 | ms | 2.241 | 1.238 | 4.238 | extracted core |
+| offset | <= 1.5 | mV | 0.5055 | - | - | extracted core |
+| wakeup | <= 1 | dB | 0.04728 | 0.0495 | 0.04771 | extracted core |
 | power | <= 360 | uW | 292.6 | - | - | extracted core |
-| pd_current | <= 100 (stretch) | nA | - | - | 0.9408 | extracted core |
+| pd_current | <= 100 (stretch) | nA | - | - | 0.9553 | extracted core |
 | gain_law | <= 1 (stretch) | dB | 0.07635 | 0.1599 | 0.02762 | extracted core |
 | function_tt | >= 15 <= 17 | dB | 16.67 | - | - | extracted core |
 | function | >= 14 <= 18 | dB | 16.67 | 16.98 | 16.44 | extracted core |
 | pm_diff | >= 55 | deg | 75.82 | 83.2 | 69.81 | extracted core |
 | pm_cm | >= 55 | deg | 66.84 | 72.2 | 59.41 | extracted core |
-| model_gain | <= 0.5 | dB | not built | - | - | the model is the next issue |
+| model_gain | <= 0.5 | dB | 0.003814 | 0.007017 | 0.002119 | model, extracted core |
 | thd_knee_margin | >= 6 | dB | 7.677 | 7.664 | 7.684 | extracted core |
 | tone_knee_margin | >= 10 | dB | 13.19 | 12.88 | 13.42 | extracted core |
-| wakeup_knee_margin | >= 10 | dB | 13.23 | 12.87 | 13.4 | extracted core |
-| knee_tracks_vth | >= -1 <= 1 | dB | 0.3051 | 0.1716 | 0.2884 | extracted core |
-| knee_tracks_vth_high | >= -1 <= 1 | dB | 0.3156 | 0.1857 | 0.4818 | extracted core |
-| limited_unclipped | <= -26 | dB | -44.42 | -41.36 | -41.62 | extracted core |
+| wakeup_knee_margin | >= 10 | dB | 13.23 | 12.89 | 13.4 | extracted core |
+| knee_tracks_vth | >= -1 <= 1 | dB | 0.2903 | 0.1084 | 0.2873 | extracted core |
+| knee_tracks_vth_high | >= -1 <= 1 | dB | 0.2589 | 0.09858 | 0.4416 | extracted core |
+| limited_unclipped | <= -26 | dB | -44.42 | -41.43 | -41.62 | extracted core |
 | offset_min_volume | <= 1.5 | mV | 1.33 | - | - | extracted core |
 | offset_max_volume | <= 1.5 | mV | 0.2859 | - | - | extracted core |
 | quad_hd3 | <= -57 | dB | -61.8 | -57.49 | -65.57 | extracted core |
@@ -97,7 +104,22 @@ are the specification's; those below it are the project's own checks of the desi
 | env_leakage | <= 3.5 | pA | - | - | 3.084 | extracted core |
 | pm_overdrive | >= 55 | deg | 76.23 | 77.18 | 73.91 | extracted core |
 | pm_copy | >= 55 | deg | 88.59 | 87.51 | 89.42 | extracted core |
-| startup | <= 1 | ms | 0.321 | 0.2439 | 0.362 | extracted core |
+| startup | <= 1 | ms | 0.3208 | 0.2439 | 0.3621 | extracted core |
+| attack | >= 0.5 <= 2 | ms | 1.004 | 1.12 | 1.1 | extracted core |
+| release | >= 50 <= 200 | ms | **13.52** | **10.29** | **15.16** | extracted core |
+| model_k_ratio | >= 6.2 <= 7 |  | 6.498 | 6.659 | 6.384 | model, extracted core |
+| model_g1_imbalance | >= -1 <= 1 | % | 0 | 0 | 0 | model, extracted core |
+| model_g2_imbalance | >= -1 <= 1 | % | 0 | 0.001 | 0 | model, extracted core |
+| attack_model | >= -25 <= 25 | % | 16.2 | 4.617 | **-99.64** | model, extracted core |
+| release_model | >= -25 <= 25 | % | 2.484 | 3.346 | 6.328 | model, extracted core |
+| psrr | >= 40 | dB | 68.38 to 78.07 | 59.03 to 73.59 | 69.69 to 77.87 | extracted core |
+| cmrr | >= 40 | dB | 55.33 to 83.52 | 54.39 to 72.47 | 56.28 to 81.16 | extracted core |
+| input_impedance | >= 4 | kOhm | 5.23 | 5.085 | 5.353 | extracted core |
+| high_pass_corner | <= 50 | Hz | 25.6 | 26.21 | 25.1 | extracted core |
+| output_swing | >= 1.07 <= 1.35 | Vpp | 1.31 | 1.295 | 1.333 | extracted core |
+| output_swing_thd | <= -40 | dB | -42.78 | -40.78 | **-26.32** | extracted core |
+| noise_density_1k | <= 112 | nV/rtHz | 66.32 | 55.95 | 79.72 | extracted core |
+| noise_density_10k | <= 112 | nV/rtHz | 60.84 | 49.27 | 74.06 | extracted core |
 
 The core alone (signoff/core.toml: Magic DRC with no errors, netgen LVS matched, then the extracted core
 driven from bench sources):
@@ -106,11 +128,24 @@ driven from bench sources):
 |---|---|---|---|---|---|---|
 | core_function | >= 14 <= 18 | dB | 16.25 | 16.46 | 16.1 | extracted |
 
-Figures in bold would miss their limit; none does. Every row that is not met or not built, and every part
-not built yet (the model, its fault, the release bench), is listed with its reason in signoff/pending, which
-CI prints, together with the planted fault that its bench can no longer finish and the one corner crossing
-that misses (see doc/crossings.rst). The verdicts of this run are SIGNOFF PASS for the core and SIGNOFF OPEN
-for the amplifier.
+Figures in bold miss their limit. Each of them is listed with its reason in signoff/pending, which CI
+prints:
+
+- release (13.5, 10.3 and 15.2 ms against 50 to 200 ms) is out of reach with this peak detector after three
+  recorded attempts. The followers turn on exponentially, so release stays near ten times the limit bench's
+  settling tail whatever C_E, I_REL and G_E are, and limit_settle (10 ms at most) would break first (design
+  notes, Attack and release).
+- attack_model misses at ff_hot, where the transistor attack waits out a short spike at the onset of
+  clipping that the model's measured output limits do not carry (design notes, Model attack against the
+  transistors).
+- output_swing_thd misses at ff_hot, where at VTH = 0.30 V and 12 dB over the knee both outputs flatten
+  near the ends of their swing (design notes, Output swing at the highest knee).
+
+The planted faults mrc1_finger_count (model_g1_imbalance reads -134.9 to -151.3 % under it) and
+mrc2_cross_straight_loop (pm_diff reads -21.6 to -44.8 deg) are caught, and so is the layout fault of the core. mrc2_cross_straight
+is listed as not caught, because its tone transient does not finish within the bench's limit. The one
+corner crossing that misses is in doc/crossings.rst. The verdicts of this run are SIGNOFF PASS for the core
+and SIGNOFF OPEN for the amplifier.
 
 ## Sign-off
 
