@@ -836,3 +836,13 @@ model's ANSI S3.22 attack and release against it. The rows allow 25 % either way
 
 The records in doc/records were written by ``tools/records.py --reuse`` from the parameters of those three
 model bench runs.
+
+Datasheet generation
+--------------------
+
+- The datasheet script and the results table read the corner of a values row as its first word. A
+  statistic row is written as "tt, sigma of 50 samples", so the offset rows read as corner "tt," and the
+  datasheet stopped with no offset at tt, while the results table showed PSRR and CMRR ("tt sample 3") as
+  not run. Both now split the field at commas and spaces, with a test of each form.
+- The model's release record began after the step up, so the datasheet found no 35 dB step in it. The
+  record now opens with the low level from time zero.
