@@ -28,6 +28,61 @@ def knee_margin_db(differential_peak):
     return 20 * math.log10(knee_level() / (differential_peak / 2))
 
 
+# RUNAWAY RECORDS
+
+def stopped_at(folder, name):
+    """Time at which the runaway condition stopped the transient that wrote NAME.dat, or None.
+
+    Each deck writes NAME_end.txt with the planned and the reached end of its transient. A record that
+    ends early must have been stopped by the deck's own condition, which ngspice reports in run.log.
+    """
+    path = pathlib.Path(folder) / f"{name}_end.txt"
+    planned, reached = numbers_line(path, 2)
+    if not 0 < reached <= planned * (1 + 1e-6):
+        raise measure.MeasureError(f"{path}: reached end {reached:.4g} s against a planned {planned:.4g} s")
+    if reached >= planned * (1 - 1e-6):
+        return None
+    log = pathlib.Path(folder) / "run.log"
+    try:
+        text = log.read_text()
+    except OSError as error:
+        raise measure.MeasureError(f"{log}: unreadable ({error})") from None
+    if "condition met" not in text:
+        raise measure.MeasureError(f"the {name} transient ended at {reached * 1e3:.4g} ms without its stop condition")
+    print(f"{name}: runaway output, transient stopped at {reached * 1e3:.4g} ms; figures from what ran",
+          file=sys.stderr)
+    return reached
+
+
+def residual_db(time, value, frequency):
+    """Everything but a sine of the given frequency (and an offset), in dB of that sine, by least squares.
+
+    It reads a record of any length, so it also gives a distortion figure for a run cut short.
+    """
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if time.ndim != 1 or time.shape != value.shape or time.size < 4:
+        raise measure.MeasureError("a distortion fit needs equal records of four points or more")
+    if not (np.all(np.isfinite(time)) and np.all(np.isfinite(value))) or np.any(np.diff(time) <= 0):
+        raise measure.MeasureError("record holds NaN, infinity or a time that does not rise")
+    phase = 2 * np.pi * frequency * time
+    basis = np.column_stack([np.sin(phase), np.cos(phase), np.ones_like(time)])
+    weights = np.gradient(time)
+    root = np.sqrt(weights)
+    coefficients = np.linalg.lstsq(basis * root[:, None], value * root, rcond=None)[0]
+    fundamental = np.hypot(coefficients[0], coefficients[1]) / math.sqrt(2)
+    residual = math.sqrt(np.sum(weights * (value - basis @ coefficients) ** 2) / np.sum(weights))
+    if fundamental <= 0:
+        raise measure.MeasureError("no fundamental")
+    return 20 * math.log10(max(residual, 1e-30) / fundamental)
+
+
+def largest(value):
+    """The sample of greatest magnitude, with its sign."""
+    value = np.asarray(value, dtype=float)
+    return float(value[np.argmax(np.abs(value))])
+
+
 def noise():
     table = measure.read_table(FOLDER / "noise.dat", ["frequency", "inoise_spectrum"])
     total = measure.integrated_noise(table["frequency"], table["inoise_spectrum"], 100, 8e3)
@@ -37,6 +92,10 @@ def noise():
 def thd():
     table = measure.read_table(FOLDER / "thd.dat", ["time", "vod"])
     time, output = table["time"], table["vod"]
+    if stopped_at(FOLDER, "thd") is not None:
+        swing = output.max() - output.min()
+        return {"thd_db": residual_db(time, output, 1e3), "vout_vpp": swing,
+                "knee_margin_db": knee_margin_db(swing / 2)}
     window = time >= time[-1] - 4e-3
     swing = output[window].max() - output[window].min()
     return {"thd_db": measure.thd_db(time, output, 1e3, cycles=4),
@@ -52,12 +111,22 @@ def quad():
         raise measure.MeasureError(f"{path}: no gate levels ({error})") from None
     drop = measure.cross_drop(supply, common, cross_gate)
     table = measure.read_table(FOLDER / "quad.dat", ["time", "current"])
-    return {"hd3_db": measure.harmonic_db(table["time"], table["current"], 1e3, cycles=2, order=3),
+    # The quad is driven from sources, so a record cut short by the amplifier beside it still gives
+    # its harmonic over the last whole cycle that ran.
+    cycles = 2 if stopped_at(FOLDER, "quad") is None else 1
+    return {"hd3_db": measure.harmonic_db(table["time"], table["current"], 1e3, cycles=cycles, order=3),
             "cross_drop_v": drop}
 
 
 def tone():
     table = measure.read_table(FOLDER / "tone.dat", ["time", "vod", "v(sig)", "common"])
+    if stopped_at(FOLDER, "tone") is not None:
+        output = np.abs(table["vod"]).max()
+        source = np.abs(table["v(sig)"]).max()
+        if source <= 0:
+            raise measure.MeasureError("no source signal in the record")
+        return {"gain_db": 20 * math.log10(output / source), "knee_margin_db": knee_margin_db(output),
+                "cm_error_mv": largest(table["common"]) * 1e3}
     output = measure.harmonics(table["time"], table["vod"], 1e3, cycles=4, count=1)[0]
     source = measure.harmonics(table["time"], table["v(sig)"], 1e3, cycles=4, count=1)[0]
     common = measure.cycle_mean(table["time"], table["common"], 1e3, cycles=4)
@@ -68,7 +137,8 @@ def tone():
 def wakeup(release=200e-6, delay=500e-6):
     table = measure.read_table(FOLDER / "wakeup.dat", ["time", "vod"])
     time, output = table["time"], table["vod"]
-    final = measure.harmonics(time, output, 4e3, cycles=4, count=1)[0]
+    cycles = 4 if stopped_at(FOLDER, "wakeup") is None else 1
+    final = measure.harmonics(time, output, 4e3, cycles=cycles, count=1)[0]
     times, values = measure.peaks(time, output, start=release + delay, floor=0.3 * final)
     return {"peak_err_db": measure.worst_peak_error_db(times, values, release + delay, final),
             "knee_margin_db": knee_margin_db(final)}
@@ -111,6 +181,7 @@ def vc_sweep():
     if control.shape[0] != 3 or list(control[:, 0]) != [-1, 0, 1]:
         raise measure.MeasureError("control.txt: expected minimum, mid and maximum volume")
     line = np.polyval(np.polyfit(volume, gain, 1), volume)
+    stopped_at(FOLDER, "probe")
     probe = measure.read_table(FOLDER / "probe.dat", ["gate_source", "conductance"])
     overdrive = supply - common - measure.linear_threshold(probe["gate_source"], probe["conductance"])
     if overdrive <= 0:
@@ -165,12 +236,15 @@ def startup(fraction=0.01, hold=0.5e-3, coupling_hold=0.1):
     if sorted(finals) != sorted(bias + inputs):
         raise measure.MeasureError(f"{path}: expected {', '.join(bias + inputs)}")
 
+    # A runaway record is measured as it stands: a node that never settled fails its entry.
+    stopped_at(FOLDER, "startup")
     table = measure.read_table(FOLDER / "startup.dat", ["time"] + bias)
     times, slowest = measure.slowest_entry(table["time"], {name: table[name] for name in bias},
                                            {name: finals[name] for name in bias}, fraction, hold)
     figures = {f"{name}_ms": value * 1e3 for name, value in times.items()}
     figures["startup_ms"] = times[slowest] * 1e3
 
+    stopped_at(FOLDER, "coupling")
     table = measure.read_table(FOLDER / "coupling.dat", ["time"] + inputs)
     times, slowest = measure.slowest_entry(table["time"], {name: table[name] for name in inputs},
                                            {name: finals[name] for name in inputs}, fraction, coupling_hold)

@@ -30,6 +30,10 @@ set wr_vecnames
 
 * levels of the whole amplifier at mid volume
 op
+* An output further than 0.15 V from VCM means a latched or oscillating amplifier. The run
+* then stops, and the post takes its figures from what ran.
+let watch_high = v(xdut.vcm) + 0.15
+let watch_low = v(xdut.vcm) - 0.15
 let common = v(xdut.vcm)
 let cross_gate = v(xdut.v2)
 let input_gate = v(xdut.v1)
@@ -52,8 +56,16 @@ alter @vquad_outp[sin] = [ $&common 0.15 1k ]
 alter @vquad_outn[sin] = [ $&common -0.15 1k ]
 * a tight tolerance for the -60 dB harmonic, after the operating point
 option reltol=1e-5
-save vquad_sump#branch vquad_sumn#branch
-tran 1u 3m 0 1u
+save vquad_sump#branch vquad_sumn#branch outp outn
+stop when time > 1e-4 when v(outp) > $&watch_high
+stop when time > 1e-4 when v(outp) < $&watch_low
+stop when time > 1e-4 when v(outn) > $&watch_high
+stop when time > 1e-4 when v(outn) < $&watch_low
+* The quad is driven from sources and needs no settling, so the two cycles that the post
+* measures are the whole record. A 3 ms record gave the same figure at tt and ss_cold.
+tran 1u 2m 0 1u
+let reached = time[length(time) - 1]
+echo "2e-3 $&reached" > quad_end.txt
 let current = i(vquad_sump) - i(vquad_sumn)
 wrdata quad.dat current
 .endc

@@ -9,6 +9,9 @@ import numpy as np
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent.parent))
 from anolevel import measure  # noqa: E402
 
+sys.path.insert(0, str(pathlib.Path(__file__).resolve().parent))
+import post  # noqa: E402
+
 VOLUMES = ("minimum", "mid", "maximum")
 CORNER_DROP_DB = 3.0
 
@@ -108,6 +111,11 @@ def input_chain():
 
 def swing():
     table = measure.read_table(folder() / "swing.dat", ["time", "vod"])
+    if post.stopped_at(folder(), "swing") is not None:
+        last = table["time"] >= table["time"][-1] - 1e-3
+        output = table["vod"][last]
+        return {"swing_vpp": output.max() - output.min(),
+                "swing_thd_db": post.residual_db(table["time"][last], output, 1e3)}
     amplitude = steady_amplitude(table["time"], table["vod"], 1e3, cycles=4)
     return {"swing_vpp": 2 * amplitude,
             "swing_thd_db": measure.thd_db(table["time"], table["vod"], 1e3, cycles=4)}

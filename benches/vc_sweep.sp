@@ -18,6 +18,10 @@ set wr_vecnames
 op
 let supply = v(vdd)
 let common = v(xdut.vcm)
+* An output further than 0.15 V from VCM means a latched or oscillating amplifier. The run
+* then stops, and the post takes its figures from what ran.
+let watch_high = v(xdut.vcm) + 0.15
+let watch_low = v(xdut.vcm) - 0.15
 setplot const
 let half = op1.supply / 2
 let supply_level = op1.supply
@@ -55,8 +59,16 @@ echo "$&gain" > high.txt
 * The gate is ramped in a transient, because a DC sweep of the whole amplifier
 * falls back to source stepping at every point at ff_hot.
 alter vprobe_source dc = $&common_level
-save probe_gate probe_source vprobe_drain#branch
+save probe_gate probe_source vprobe_drain#branch outp outn
+let high = op1.watch_high
+let low = op1.watch_low
+stop when time > 1e-4 when v(outp) > $&high
+stop when time > 1e-4 when v(outp) < $&low
+stop when time > 1e-4 when v(outn) > $&high
+stop when time > 1e-4 when v(outn) < $&low
 tran 10u 3m 0 10u
+let reached = time[length(time) - 1]
+echo "3e-3 $&reached" > probe_end.txt
 let gate_source = v(probe_gate) - v(probe_source)
 let conductance = -i(vprobe_drain) / 10m
 wrdata probe.dat gate_source conductance

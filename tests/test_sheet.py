@@ -130,6 +130,7 @@ def test_swing_is_peak_to_peak_of_settled_output(run_folder):
     time, wave = sine_record([0.6, 0.6])
     wave = wave + 0.006 * np.sin(2 * np.pi * 3e3 * time)
     write_table(run_folder / "swing.dat", ["time", "vod"], [time, wave])
+    (run_folder / "swing_end.txt").write_text(f"{time[-1]:.10e} {time[-1]:.10e}\n")
     figures = post.swing()
     assert figures["swing_vpp"] == pytest.approx(1.2, rel=1e-3)
     assert figures["swing_thd_db"] == pytest.approx(-40.0, abs=0.1)
@@ -138,7 +139,26 @@ def test_swing_is_peak_to_peak_of_settled_output(run_folder):
 def test_swing_refuses_unsettled_output(run_folder):
     time, wave = sine_record([0.8, 0.6], cycles_each=4)
     write_table(run_folder / "swing.dat", ["time", "vod"], [time, wave])
+    (run_folder / "swing_end.txt").write_text(f"{time[-1]:.10e} {time[-1]:.10e}\n")
     with pytest.raises(measure.MeasureError):
+        post.swing()
+
+
+def test_swing_of_a_runaway_reads_its_last_millisecond(run_folder):
+    time = np.linspace(0, 6e-3, 60001)
+    wave = 0.6 * np.sin(2 * np.pi * 1e3 * time) + 0.5 * np.sin(2 * np.pi * 160e3 * time) * (time > 5e-3)
+    write_table(run_folder / "swing.dat", ["time", "vod"], [time, wave])
+    (run_folder / "swing_end.txt").write_text("40e-3 6e-3\n")
+    (run_folder / "run.log").write_text("condition met\n")
+    figures = post.swing()
+    assert figures["swing_vpp"] > 2.0
+    assert figures["swing_thd_db"] == pytest.approx(20 * math.log10(0.5 / 0.6), abs=0.3)
+
+
+def test_swing_needs_its_end_file(run_folder):
+    time, wave = sine_record([0.6, 0.6])
+    write_table(run_folder / "swing.dat", ["time", "vod"], [time, wave])
+    with pytest.raises(measure.MeasureError, match="swing_end.txt"):
         post.swing()
 
 
