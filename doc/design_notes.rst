@@ -803,11 +803,131 @@ Output swing at the highest knee
 --------------------------------
 
 The swing bench drives a 1 kHz tone 12 dB over the knee at maximum volume with VTH = 0.30 V, the top of
-the knee range. Each output then swings about 0.33 V about VCM, and at ff_hot the THD reads -26.3 dB, with
-HD3 at -26.5 dB and HD5 at -40.9 dB (``signoff sim`` of the swing bench at ff_hot). The symmetric odd
-harmonics point at both outputs flattening near the ends of their swing, not at the limiting loop. It
-reads -42.8 dB at tt and -40.8 dB at ss_cold. The row stays in signoff/pending. The output stage was not
-changed for it. At VTH = 0.20 V the limit bench's limited output reads -41.6 dB at ff_hot.
+the knee range. Each output then swings about 0.33 V about VCM. ``signoff sim`` of the swing bench reads
+-42.8 dB at tt, -40.8 dB at ss_cold and -26.3 dB at ff_hot against the row's -40 dB, with HD3 at -26.5 dB
+and HD5 at -40.9 dB at ff_hot. The output stage is not what flattens the output.
+
+We read the ff_hot run on a copy of its deck that saves the inner nodes and the driver's operating point.
+VCM sits at 0.41 V there, so each output falls to 0.074 V at its low crest, and two things happen:
+
+- The driver leaves saturation. Its V_DS of 74 mV lies under its V_DSAT of 136 mV, gds rises to 0.61 mS
+  against a gm of 0.76 mS, and O1 carries an HD3 of -14 dB of its own fundamental to hold the loop.
+- The MRC2 drains on that output lie 0.34 V under the quads' p-well, which sits on VCM. At 85 C these
+  junctions conduct about 24 nA at each crest (MRC2 alone, driven from sources at the same levels).
+  VCM is fed from IBIAS through about 410 kOhm, so it dips by about 10 mV at every crest.
+
+The loop still holds the OTA's error down. The summing nodes carry about 9 uV of HD3, which is under
+1 mV at the output against the 32 mV seen. What moves is the gain. V2 - V1 carries 28.7 mV at 2 kHz,
+which moves x by about 3.4 % and the gain by about 7 %, and a gain that moves at twice the tone's
+frequency makes its third harmonic. The ripple reaches the gain control through the knee reference
+(VCM + VTH) and E, while ENV itself moves by only 0.1 mV. Bench elements placed on copies of the deck
+confirm the path:
+
+.. list-table:: HD3 of the differential output at ff_hot (ngspice on copies of the signoff swing deck)
+   :header-rows: 1
+
+   * - case
+     - HD3 (dB)
+   * - as built
+     - -26.5
+   * - 10 uF from VCM to VSS
+     - -46.3
+   * - quads' p-well on a copy of VCM through 1 MOhm with 10 uF, all else on VCM
+     - -46.3
+   * - peak detector's VCM input on such a copy, all else on VCM
+     - -54.8
+   * - MRC2 alone at 0.33 V per side, levels held by sources (THD of its current)
+     - -55.4
+
+At ss_cold the junctions do not conduct (VCM moves by 0.15 mV) and the driver keeps 162 mV against a
+V_DSAT of 80 mV. There MRC2's own odd-order bending sets the figure. The quad bench reads -57.5 dB at
+0.15 V per side at ss_cold, and at ff_hot MRC2 alone went from -65.9 dB at 0.15 V to -55.4 dB at 0.33 V.
+
+Attempt 1 widened the driver to W = 480, L = 1 (four times W/L at the same current). At the crest gds
+fell to 0.19 of gm and O1's HD3 to -22 dB, but the row read -26.2 dB at ff_hot and -40.8 dB at ss_cold
+(``signoff sim signoff/preamp.toml swing --corner C`` on a copy with that driver). The driver was kept
+as it was, and no further attempt was made on the output stage, because the cause lies outside it. The
+quads' p-well needs a node that the crest current cannot move (a buffer of VCM for the well), or VCM needs
+a low impedance, or the knee reference must not follow VCM at 2 kHz. The revision-3 peak detector still
+compares each output with VCM + VTH, so it keeps this path unless its reference is filtered. The row
+stays in signoff/pending. At VTH = 0.20 V the limit bench's limited output reads -41.6 dB at ff_hot.
+
+CI time
+-------
+
+CI (``bash .ci/run`` on 8 cores) took 50 min 23 s and 231 CPU-minutes, against 30 minutes and 150
+CPU-minutes. The transient benches of the output and the whole amplifier were cut as below, without
+moving their figures. Times are the ngspice run of one ``signoff sim`` at one corner, read from the run
+folder (``tools/results.py --times`` reads the same from a whole run), on a machine shared with other
+jobs, so they scatter by 10 to 20 %. Each ``signoff sim`` also spends about 50 s extracting the core
+before its deck runs, which the table leaves out.
+
+.. list-table:: Bench run time in seconds, before and after (tt, ss_cold, ff_hot)
+   :header-rows: 1
+
+   * - bench
+     - before
+     - after
+   * - startup
+     - 605, 45, 59
+     - 52, 40, 46
+   * - quad
+     - 99, 102, 69
+     - 78, 81, 80
+   * - vc_sweep (probe ramp about 14 s)
+     - 134, 147, 133
+     - 118, 110, 111
+   * - swing
+     - 55, 78, 55
+     - 46, 59, 54
+   * - thd
+     - 50, 69, 61
+     - 50, 56, 58
+   * - tone
+     - 37, 43, 33
+     - 41, 37, 37
+   * - wakeup
+     - 31, 23, 24
+     - 28, 25, 32
+   * - power (tt), pd (ff_hot)
+     - 13, 5
+     - 12, 4
+
+- The start-up ramp took ten minutes at tt. Its transient made 27 Newton iterations a time step (169,677
+  for 6,333 steps in the first 120 us), because trapezoidal integration rang on the ramp's edges. Gear
+  integration takes the first 120 us in 30 s. The startup figures with trapezoidal and gear integration
+  read 0.3208 and 0.3214 ms at tt, 0.2439 and 0.2442 ms at ss_cold and 0.3621 and 0.3627 ms at ff_hot.
+  The coupling record keeps trapezoidal integration.
+- The coupling record went from 2 s to 0.6 s. The inputs enter their 1 % band by 0.19 s at the CI corners
+  and by 0.33 s at the slowest crossing, and the post asks for 0.1 s inside the band. coupling_ms reads
+  189.0, 183.7 and 193.0 ms with 2 s and 189.1, 183.7 and 193.4 ms with 0.6 s.
+- The quad record went from 3 ms to 2 ms, because the quad is driven from sources and needs no settling.
+  quad_hd3 reads -61.8, -57.49 and -65.57 dB either way.
+
+Every transient deck now watches both outputs and stops once either leaves a window about VCM that a
+working amplifier never reaches: 0.3 V in tone and wakeup, 0.35 V in thd, 0.45 V in swing and 0.15 V in
+the idle records (quad, the vc_sweep probe ramp, startup), with power and pd held to 0.2 to 0.7 V. The
+watch starts after the start-up ramp, 500 us after power-down release in wakeup, and after 5 ms in swing,
+whose first crests clip while the limiter takes hold. Each deck writes the planned and the reached end of
+its transient, and the post takes its figures from what ran when the run ends early on that condition.
+Tone then reads the largest output over the largest input, and thd and swing the residual of a fitted
+1 kHz sine. With the watch in place every figure of these benches reads within 0.01 dB, or 0.05 %, of its
+value before at all three corners, apart from the start-up times above.
+
+Under mrc2_cross_straight the amplifier oscillates from about 0.45 ms. The tone bench now stops at 0.59,
+0.55 and 0.71 ms and reads 31.1, 30.6 and 30.9 dB at tt, ss_cold and ff_hot, so function_tt and function
+fail, in 16 to 18 s a corner instead of the bench's 6-minute limit (``signoff sim`` of the tone bench on a
+patched copy). The faults check was not run.
+
+signoff records no time for a bench run. report.json gives each check's wall seconds (spec, faults and
+the rest). A run folder's first command line and its last written file bound the run, so ``tools/results.py
+--run build/signoff/preamp --times`` prints each bench's wall minutes at each corner, with mismatch samples
+added up, and each check's minutes from report.json.
+
+- The first watch took the differential and common-mode outputs from behavioural sources in the deck.
+  Their extra nodes changed the Newton convergence, and the swing bench read -42.91 dB at tt against
+  -42.79 dB without them. The watch now compares each output with levels fixed after the operating
+  point, and the swing bench reads -42.78 dB.
 
 Model attack against the transistors
 ------------------------------------
