@@ -506,7 +506,9 @@ amplifier oscillates at about 1 V peak near 160 kHz (a 60 us transient at tt), s
 crawls. The revision-2 output stage with its 100 kOhm zero resistors is stable only for the feedback
 factors the quads can give. The fault stays, listed in signoff/pending as not caught, and a second entry
 with the same patch, mrc2_cross_straight_loop, reads pm_diff: the loop bench gives -36 deg at tt in two
-minutes (``signoff sim signoff/preamp.toml loop --corner tt`` on a patched copy).
+minutes (``signoff sim signoff/preamp.toml loop --corner tt`` on a patched copy). The tone bench now
+stops on the runaway output and fails both function rows within seconds (see CI time), so the fault is no
+longer listed as not caught.
 
 Peak detector (revision 2)
 --------------------------
