@@ -1,13 +1,13 @@
 .subckt anolevel_bias VDD VSS IBIAS PD INP INN VCM VMID VBP VBN PDB COPY_DRIVE COPY_GATE
 
 * REFERENCE FROM IBIAS
-Xreference1 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six MRC2 segments, V_GS near the quads' threshold at 1 uA
-Xreference2 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreference3 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreference4 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreference5 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xreference6 IBIAS IBIAS level level sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xcm1 level cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
+Xreference1 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; six MRC2 segments, V_GS near the quads' threshold at 1 uA
+Xreference2 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference3 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference4 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference5 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xreference6 IBIAS IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
+Xcm1 VCM cm1 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm2 cm1 cm2 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm3 cm2 cm3 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm4 cm3 cm4 VSS sky130_fd_pr__res_high_po w=0.35 l=50
@@ -17,49 +17,9 @@ Xcm7 cm6 cm7 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm8 cm7 cm8 VSS sky130_fd_pr__res_high_po w=0.35 l=50
 Xcm9 cm8 VSS VSS sky130_fd_pr__res_high_po w=0.35 l=50
 
-* VCM FOLLOWER
-* Four copies of the reference at its current density, so the source sits at the resistor-defined
-* level and the quads' well current meets 1/gm instead of the resistor. The drain is fed from VBP
-* units rather than VDD, so the follower carries nothing while the mirrors are off. The extra unit
-* keeps them in triode.
-Xvcm_follower1 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; 24 reference segments at 4 uA, about 15 kOhm
-Xvcm_follower2 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower3 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower4 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower5 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower6 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower7 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower8 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower9 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower10 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower11 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower12 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower13 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower14 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower15 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower16 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower17 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower18 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower19 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower20 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower21 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower22 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower23 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_follower24 vcm_supply IBIAS VCM VCM sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_supply1 vcm_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcm_supply2 vcm_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcm_supply3 vcm_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcm_supply4 vcm_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcm_supply5 vcm_supply VBP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=4 ad=0.58 as=0.58 pd=4.58 ps=4.58
-Xvcm_sink1 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_sink2 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_sink3 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_sink4 VCM VBN VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
-Xvcm_hold VCM PD level VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.42 ps=1.42 ; holds VCM on the resistor in power-down
-
 * CURRENT COPY
-* The follower matches the reference, so its source sits at the reference level and the
-* copy resistor carries IBIAS. The PMOS gate is driven by a follower from the copy drain instead of a
+* The follower matches the reference, so its source sits at VCM and the copy resistor
+* carries IBIAS. The PMOS gate is driven by a follower from the copy drain instead of a
 * diode, because a plain PMOS diode (V_SG up to 1.33 V at ss) would push the follower into triode.
 Xfollower1 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 Xfollower2 copy_drain IBIAS copy_source copy_source sky130_fd_pr__nfet_01v8_lvt w=1 l=4.4 ad=0.29 as=0.29 pd=2.58 ps=2.58
@@ -127,8 +87,6 @@ Xkeep_n INN PD VCM VSS sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.12 as=0.12 pd=1.4
 Cwire_vbp VBP VDD 20f
 Cwire_vbn VBN VSS 20f
 Cwire_vcm VCM VSS 10f
-Cwire_level level VSS 10f
-Cwire_vcm_supply vcm_supply VDD 10f
 Cwire_vmid VMID VSS 10f
 Cwire_pdb PDB VSS 10f
 Cwire_copy_gate COPY_GATE VDD 10f

@@ -19,6 +19,10 @@ Nothing else connects to VCM except gates and the quads' well.
 - The single W=0.42 L=6 reference of the first cut ran at 14 uA per square, so the IBIAS pin sat 0.9 V above
   VCM and only 0.2 V under VDD at ss_cold. It said nothing about the quads' threshold, and it was replaced by
   the six segments above.
+- A source follower that held VCM at the resistor-defined level took the common-mode loop's margin away
+  (pm_cm 51.9, 48.7 and 48.6 deg at tt, ss_cold and ff_hot). The quads' well on VCM takes part in that loop
+  above about 30 kHz, and the loop was compensated with the well on a 410 kOhm node. VCM stays the resistor
+  node until the output stage's common-mode lead is sized for a held well (Output swing at the highest knee).
 
 Gain control
 ------------
@@ -853,6 +857,108 @@ quads' p-well needs a node that the crest current cannot move (a buffer of VCM f
 a low impedance, or the knee reference must not follow VCM at 2 kHz. The revision-3 peak detector still
 compares each output with VCM + VTH, so it keeps this path unless its reference is filtered. The row
 stays in signoff/pending. At VTH = 0.20 V the limit bench's limited output reads -41.6 dB at ff_hot.
+
+Attempt 2 held VCM with a source follower in the bias block. Twenty-four copies of the reference segment,
+gates on the IBIAS pin and sources on VCM, ran at four times IBIAS from four VBN sinks, so VCM sat at the
+resistor-defined level (3.7 to 5.4 mV above it, because the follower's drain sits near VDD). The follower's
+drain was fed from five VBP units, and a long NMOS switch tied VCM to the resistor in power-down. An AC
+current into VCM on copies of the swing deck read 14.4, 12.8 and 15.5 kOhm from 1 to 20 kHz at tt, ss_cold
+and ff_hot, against about 410 kOhm before. At ff_hot the VCM ripple fell from 10.1 to 0.36 mV peak to peak
+(8.9 and 0.31 mV from the median down to the crest), read on copies of the signoff swing deck that also
+save VCM. ``signoff sim signoff/preamp.toml BENCH --corner C`` with the follower in place (commit ec7f32a)
+read:
+
+.. list-table:: Attempt 2, signoff sim at commit ec7f32a
+   :header-rows: 1
+
+   * - row
+     - tt
+     - ss_cold
+     - ff_hot
+   * - output_swing_thd (dB)
+     - -43.03
+     - -39.15
+     - -43.39
+   * - output_swing (Vpp)
+     - 1.308
+     - 1.290
+     - 1.310
+   * - pm_cm (deg)
+     - 51.9
+     - 48.7
+     - 48.6
+   * - startup (ms)
+     - no value
+     - 0.241
+     - no value
+   * - power (uW)
+     - 299.7
+     -
+     -
+   * - limited_unclipped (dB)
+     - -44.4
+     -
+     - -46.4
+
+The thd, noise, tone, wakeup, pd, limit (tt and ff_hot), rejection and the other loop rows were met. The
+offset bench (tt, 50 samples) met offset and offset_max_volume, and offset_min_volume read 1.52 mV against
+1.5 mV (1.33 mV in the CI run at commit 701731a). The follower adds 34 devices ahead of the core in the
+netlist, so these are not CI's draws, and a 50-sample sigma scatters by about 10 %.
+
+Two findings ended the attempt:
+
+- ss_cold reads -39.1 dB. A 10 uF capacitor on VCM in the original circuit gives the same figure on a copy
+  of the swing deck, so the -40.8 dB of the as-built circuit owed about 1.7 dB to a 0.35 mV VCM ripple
+  that partly cancels the limiter's own distortion there. With VCM held, V2 - V1 still carries 2.6 mV at
+  2 kHz from the envelope ripple, and MRC2 bends at 0.33 V per side. Neither lies in the bias block.
+  With only the peak detector's VCM pin on a copy of VCM held by 10 uF through 1 MOhm, the original
+  circuit reads -43.0 dB at tt and -39.0 dB at ss_cold, so the ss_cold figure does not depend on how the
+  ripple is kept from the knee reference.
+- The common-mode loop lost its margin. Above about 30 kHz the quads' well on the 410 kOhm node follows
+  the output common mode through the channel and junction capacitance (a quarter of it at 100 kHz in the
+  loop bench at tt), and the loop was compensated with that in place. With the well held, the crossover
+  falls from 0.25 MHz to 56 kHz. The first power-up with empty coupling capacitors then ran into a
+  common-mode limit cycle. The startup bench's runaway watch stopped its coupling record at 2 ms at tt
+  and ff_hot, so the row gave no value there.
+
+Copies of the loop deck at tt with some blocks' VCM pin moved to a copy of VCM held by 10 uF through
+1 MOhm locate the loss in the core's well. The core alone gives pm_cm 52.6 deg, the output stage alone
+70.0 deg, the peak detector alone 63.9 deg, and 10 uF on VCM itself 52.2 deg, against 66.8 deg as built.
+No VCM impedance serves both rows. With VCM tied to an ideal source through a resistor, copies at ff_hot
+read:
+
+.. list-table:: VCM source impedance against both rows at ff_hot (ngspice on copies of the signoff decks, the follower from signoff sim)
+   :header-rows: 1
+
+   * - VCM source
+     - output_swing_thd (dB)
+     - pm_cm (deg)
+   * - 410 kOhm resistor node, as built
+     - -26.3
+     - 59.4
+   * - 100 kOhm
+     - -37.6
+     - 52.8
+   * - 50 kOhm
+     - -40.4
+     - 51.0
+   * - follower, about 15 kOhm
+     - -43.4
+     - 48.6
+   * - 15 kOhm in series with 0.5 H
+     - -43.8
+     - 16.0
+   * - 15 kOhm in series with 2 H
+     - -42.9
+     - 8.1
+
+The follower was therefore withdrawn, and the bias block is as before. We made no third attempt in
+this block, because the table leaves no VCM impedance to try. A larger common-mode lead in the output
+stage gives the margin back with the follower in place. With 25 um square lead capacitors (about
+1.25 pF a side, from 0.5 pF), copies of the loop deck at commit ec7f32a read pm_cm 79.4, 65.6 and
+75.2 deg and pm_diff 74.4, 81.8 and 68.6 deg at tt, ss_cold and ff_hot, and copies of the startup deck
+read 0.28 and 0.33 ms with the coupling record at 190 and 193 ms at tt and ff_hot. The row would then
+miss only at ss_cold.
 
 CI time
 -------
