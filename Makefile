@@ -2,7 +2,7 @@ CONFIG := signoff/preamp.toml
 CONFIGS := signoff/core.toml signoff/preamp.toml
 LAYOUT := build/gds/anolevel_core.gds
 PYTHON_EXE ?= python3
-BENCHES := tone noise thd quad vc_sweep limit offset wakeup power pd loop core startup leakage \
+BENCHES := tone noise thd quad vc_sweep limit offset wakeup power pd loop cm_step core startup leakage \
 	model release rejection input swing noise_density
 JOBS ?= 6
 PYTHON ?= python3

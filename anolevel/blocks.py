@@ -290,7 +290,7 @@ def open_loop(first, second):
         BIAS,
         "xcore core_vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core",
         "vcore core_vdd vdd dc 0",
-        "xout vdd 0 o1p o1n outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage",
+        "xout vdd 0 o1p o1n outp outn vcm vbp vcmfb o1p o1n integral integral anolevel_output_stage",
         "clp outp 0 5p", "cln outn 0 5p",
         f"vv1 v1 0 dc {first:.6f}", f"vv2 v2 0 dc {second:.6f}",
         "binp inp 0 v = v(vcm)", "binn inn 0 v = v(vcm)",

@@ -462,3 +462,71 @@ def phase_margin(frequency, loop_gain):
         if distance(phase[index]) < worst[1]:
             worst = (frequency[index], distance(phase[index]))
     return worst
+
+
+def crossing_margin(frequency, loop_gain):
+    """Worst crossover frequency and phase margin in degrees over every unity crossing of a loop gain.
+
+    Each crossing counts by the distance of its phase from the nearest odd multiple of 180 degrees,
+    so the sign of the loop gain at low frequency does not matter. It reads a loop that is opened
+    where the rest of the path regenerates at DC, whose return ratio is negative far below the
+    crossover although the closed loop is stable.
+    """
+    frequency, loop_gain = _checked_response(frequency, loop_gain)
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
+    if np.any(magnitude <= 0):
+        raise MeasureError("loop gain has a zero magnitude")
+    above = magnitude > 1
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if changes.size == 0:
+        raise MeasureError("no unity-gain crossing in the record")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    worst = None
+    for index in changes + 1:
+        share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+        crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+        crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
+        margin = 180 - abs((crossing_phase + 180) % 360 - 180)
+        if worst is None or margin < worst[1]:
+            worst = (crossing, margin)
+    return worst
+
+
+# RINGING
+
+def ringing(time, value, start, floor):
+    """Damping ratio of a record that rings about zero after start, and the number of lobes that gave it.
+
+    The record after start splits into lobes of alternate sign, each lasting until the value passes
+    floor on the other side, so jitter about zero starts no lobe. The first lobe is the disturbance's
+    own response. The peaks of the later lobes fall by a decrement d a half cycle, read from a straight
+    line through their logarithms, and the damping is d / sqrt(pi^2 + d^2), that of a second-order
+    loop; a growing record gives a negative one. When fewer than two later lobes pass the floor, the
+    next peak lies under it, and the damping at which it would just reach the floor is returned, a
+    lower bound.
+    """
+    time, value = _checked_record(time, value)
+    if not (math.isfinite(floor) and floor > 0):
+        raise MeasureError("a positive floor is needed")
+    after = time >= start
+    if np.count_nonzero(after) < 3:
+        raise MeasureError(f"fewer than three points after {start:.4g} s")
+    lobes = []
+    for sample in value[after]:
+        if abs(sample) <= floor:
+            continue
+        sign = 1 if sample > 0 else -1
+        if not lobes or lobes[-1][0] != sign:
+            lobes.append([sign, abs(sample)])
+        else:
+            lobes[-1][1] = max(lobes[-1][1], abs(sample))
+    if not lobes:
+        raise MeasureError(f"the record never passes the floor of {floor:.3g} after {start:.4g} s")
+    peaks = np.array([peak for _, peak in lobes[1:]])
+    if peaks.size >= 2:
+        decrement = -np.polyfit(np.arange(peaks.size), np.log(peaks), 1)[0]
+    else:
+        decrement = math.log(lobes[-1][1] / floor)
+    return decrement / math.sqrt(math.pi ** 2 + decrement ** 2), len(lobes)

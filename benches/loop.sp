@@ -15,10 +15,10 @@ rsn mn cn 1k
 ccp cp inp 1u
 ccn cn inn 1u
 
-* AMPLIFIER, OPENED AT O1P/O1N, KNEE_GATE AND THE BIAS LOOPS
+* AMPLIFIER, OPENED AT O1P/O1N, INTEGRAL, KNEE_GATE AND THE BIAS LOOPS
 xbias vdd 0 ibias pd inp inn vcm vmid vbp vbn pdb copy_drive copy_gate anolevel_bias
 xcore vdd 0 inp inn outp outn v1 v2 vcm vbp vcmfb o1p o1n anolevel_core
-xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n anolevel_output_stage
+xout vdd 0 o1p_stage o1n_stage outp outn vcm vbp vcmfb o1p o1n integral int_gate anolevel_output_stage
 xgain vdd 0 vc vmid e ibias v1 v2 vbn tail_drive vbt pd pdb anolevel_gain_control
 xpeak vdd 0 outp outn vth vmid e vcm pd pdb vbp vbn knee_drive knee_gate anolevel_peak_detector
 clp outp 0 5p
@@ -31,6 +31,11 @@ iinjp 0 o1p_stage dc 0 ac 0
 iinjn 0 o1n_stage dc 0 ac 0
 vinjk knee_gate knee_drive dc 0 ac 0
 iinjk 0 knee_gate dc 0 ac 0
+
+* The common-mode loop opens a second time between the integrator and the gates of the steer and
+* the release followers, where its two low poles and the lead's zero all lie on one side.
+vinji int_gate integral dc 0 ac 0
+iinji 0 int_gate dc 0 ac 0
 
 * BIAS LOOP INJECTION
 * The overdrive loop opens between its amplifier and the tail gates, the copy loop
@@ -85,10 +90,25 @@ let ti = -current / (current + 1)
 let ti_re = real(ti)
 let ti_im = imag(ti)
 wrdata cm_current.dat ti_re ti_im
-
-* overdrive loop
 alter @iinjp[acmag] = 0
 alter @iinjn[acmag] = 0
+alter @vinji[acmag] = 1
+ac dec 20 1 100meg
+let tv = -v(integral) / v(int_gate)
+let tv_re = real(tv)
+let tv_im = imag(tv)
+wrdata integral_voltage.dat tv_re tv_im
+alter @vinji[acmag] = 0
+alter @iinji[acmag] = 1
+ac dec 20 1 100meg
+let current = -i(vinji)
+let ti = -current / (current + 1)
+let ti_re = real(ti)
+let ti_im = imag(ti)
+wrdata integral_current.dat ti_re ti_im
+
+* overdrive loop
+alter @iinji[acmag] = 0
 alter @vinjt[acmag] = 1
 ac dec 20 1 100meg
 let tv = -v(tail_drive) / v(vbt)

@@ -197,13 +197,13 @@ def vc_sweep():
             "d_over_vov": control[1, 2] / overdrive}
 
 
-def loop_gain(name):
+def loop_gain(name, margin=measure.phase_margin):
     voltage = measure.read_table(FOLDER / f"{name}_voltage.dat", ["frequency", "tv_re", "tv_im"])
     current = measure.read_table(FOLDER / f"{name}_current.dat", ["frequency", "ti_re", "ti_im"])
     if not np.allclose(voltage["frequency"], current["frequency"]):
         raise measure.MeasureError(f"{name}: the two injections have different frequencies")
     gain = measure.middlebrook(voltage["tv_re"] + 1j * voltage["tv_im"], current["ti_re"] + 1j * current["ti_im"])
-    return measure.phase_margin(voltage["frequency"], gain)
+    return margin(voltage["frequency"], gain)
 
 
 def open_loop(name):
@@ -217,11 +217,30 @@ def loop():
         crossing, margin = loop_gain(name)
         figures[f"pm_{name}_deg"] = margin
         figures[f"ugf_{name}_mhz"] = crossing / 1e6
+    # Opened at the integrator, the rest of the common-mode path regenerates at DC, so the return
+    # ratio is negative there and only its unity crossings give the margin.
+    crossing, margin = loop_gain("integral", measure.crossing_margin)
+    figures["pm_integral_deg"] = margin
+    figures["ugf_integral_mhz"] = crossing / 1e6
     # GBW is read at 100 kHz: the quads' feedthrough flattens the response near 1 MHz.
     gain, bandwidth = measure.worst_open_loop([open_loop("min"), open_loop("max")])
     figures["ota_gain_1k_db"] = gain
     figures["ota_gbw_mhz"] = bandwidth / 1e6
     return figures
+
+
+def cm_step(step=20e-6, before=5e-6, floor=10e-6):
+    table = measure.read_table(FOLDER / "step.dat", ["time", "common"])
+    time, common = table["time"], table["common"]
+    # A runaway record is measured as it stands: growing lobes give a negative damping. The floor
+    # lies well above the record's numerical jitter of a few microvolts.
+    stopped_at(FOLDER, "step")
+    quiet = (time >= step - before) & (time < step)
+    if np.count_nonzero(quiet) < 3:
+        raise measure.MeasureError("fewer than three points before the step")
+    deviation = common - np.mean(common[quiet])
+    damping, lobes = measure.ringing(time, deviation, step, floor)
+    return {"damping": damping, "lobes": lobes, "peak_mv": np.max(np.abs(deviation[time >= step])) * 1e3}
 
 
 def startup(fraction=0.01, hold=0.5e-3, coupling_hold=0.1):
@@ -253,7 +272,7 @@ def startup(fraction=0.01, hold=0.5e-3, coupling_hold=0.1):
 
 
 BENCHES = {"noise": noise, "quad": quad, "thd": thd, "tone": tone, "wakeup": wakeup, "vc_sweep": vc_sweep,
-           "loop": loop, "startup": startup}
+           "loop": loop, "startup": startup, "cm_step": cm_step}
 
 
 def main():

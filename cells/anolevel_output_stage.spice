@@ -1,4 +1,4 @@
-.subckt anolevel_output_stage VDD VSS O1P O1N OUTP OUTN VCM VBP VCMFB TRIMP TRIMN
+.subckt anolevel_output_stage VDD VSS O1P O1N OUTP OUTN VCM VBP VCMFB TRIMP TRIMN INTEGRAL INT_GATE
 
 * COMMON SOURCE
 XDRIVER_P OUTP O1P VSS VSS sky130_fd_pr__nfet_01v8 w=120 l=2 ad=34.8 as=34.8 pd=240.6 ps=240.6 ; gm/ID near 18 at 60 uA for the 1 kHz gain, holds O1 near 0.63 V for the first-stage loads
@@ -188,7 +188,7 @@ XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
 * VBP goes to VDD in power-down and opens INT_SUPPLY, so the steer and the release stay off.
 XINT_SUPPLY INT_SUPPLY VBP VDD VDD sky130_fd_pr__pfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XINT_STEER_DEGEN INT_SUPPLY INT_STEER VSS sky130_fd_pr__res_high_po w=0.35 l=102 ; about 93 kohm, 1.8 uA still reaches the trims at ss_cold
-XINT_STEER TRIM_GATE INTEGRAL INT_STEER VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide for headroom at ss_cold
+XINT_STEER TRIM_GATE INT_GATE INT_STEER VDD sky130_fd_pr__pfet_01v8 w=60 l=1 ad=17.4 as=17.4 pd=120.58 ps=120.58 ; wide for headroom at ss_cold
 
 * TRIM SINKS
 XTRIM_DIODE TRIM_GATE TRIM_GATE TRIM_DEGEN VSS sky130_fd_pr__nfet_01v8 w=8 l=16 ad=2.32 as=2.32 pd=16.58 ps=16.58
@@ -213,8 +213,8 @@ XBLEED_N1 BLEED_N1 VBP VDD VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 p
 XBLEED_N2 BLEED_N2 VBP BLEED_N1 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBLEED_N3 BLEED_N3 VBP BLEED_N2 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
 XBLEED_N4 TRIMN VBP BLEED_N3 VDD sky130_fd_pr__pfet_01v8 w=8 l=4 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRELEASE_P INT_SUPPLY INTEGRAL TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-XRELEASE_N INT_SUPPLY INTEGRAL TRIMN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRELEASE_P INT_SUPPLY INT_GATE TRIMP VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+XRELEASE_N INT_SUPPLY INT_GATE TRIMN VSS sky130_fd_pr__nfet_01v8_lvt w=0.42 l=20 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * WIRE LOADS (estimated)
 CWIRE_OUTP OUTP VSS 20f

@@ -534,6 +534,104 @@ def test_phase_margin_rejects_positive_feedback_and_missing_crossing():
         measure.phase_margin(frequency, np.full(50, 10 + 0j))
 
 
+
+def test_crossing_margin_reads_a_loop_negative_at_dc():
+    # Two poles at 1 Hz, one of them in the right half plane in the second case, and a zero at
+    # 20 kHz: the margin is that of the crossover, whatever the sign far below it.
+    frequency = np.logspace(-1, 7, 1601)
+    s = 2j * np.pi * frequency
+    pole, zero, scale = 2 * np.pi, 2 * np.pi * 20e3, (2 * np.pi * 30e3) ** 2
+    for unstable in (pole, -pole):
+        loop = scale * (1 + s / zero) / ((s + pole) * (s + unstable))
+        assert (loop[0].real > 0) == (unstable > 0)
+        crossing, margin = measure.crossing_margin(frequency, loop)
+        assert crossing == pytest.approx(48.65e3, rel=0.02)
+        assert margin == pytest.approx(math.degrees(math.atan(crossing / 20e3)), abs=0.5)
+    with pytest.raises(measure.MeasureError):
+        measure.phase_margin(frequency, loop)
+
+
+def test_crossing_margin_takes_the_worst_crossing_in_either_order():
+    decades = np.linspace(0, 7, 701)
+    frequency = 10 ** decades
+    gain_db = np.interp(decades, [0, 2, 5, 6, 7], [40, 0, -40, 6, -30])
+    for first, bump, expected in ((-150, -380, 30), (-120, -520, 20)):
+        phase = np.interp(decades, [0, 2, 5, 6, 7], [-170, first, -200, bump, bump])
+        loop = 10 ** (gain_db / 20) * np.exp(1j * np.radians(phase))
+        crossing, margin = measure.crossing_margin(frequency, loop)
+        assert margin == pytest.approx(expected, abs=1)
+        assert (crossing > 1e5) == (expected == 20)
+
+
+def test_crossing_margin_refuses_a_loop_without_gain_or_crossing():
+    frequency = np.logspace(0, 3, 50)
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_margin(frequency, 0.5 / (1 + 1j * frequency / 10))
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_margin(frequency, np.full(50, -10 + 0j))
+    broken = 10 / (1 + 1j * frequency / 10)
+    broken[3] = np.nan
+    with pytest.raises(measure.MeasureError):
+        measure.crossing_margin(frequency, broken)
+
+
+# RINGING
+
+def step_response(zeta, frequency=30e3, start=20e-6, stop=400e-6, spike=0.0):
+    """Output of a second-order band-pass loop for a step at start: a damped sine, with a short spike."""
+    time = np.linspace(0, stop, 8001)
+    after = np.clip(time - start, 0, None)
+    natural = 2 * np.pi * frequency
+    damped = natural * math.sqrt(1 - zeta ** 2)
+    wave = np.exp(-zeta * natural * after) * np.sin(damped * after) * 1e-3
+    wave += spike * np.exp(-after / 0.3e-6) * (time >= start)
+    return time, wave
+
+
+@pytest.mark.parametrize("zeta", [0.1, 0.23, 0.4])
+def test_ringing_recovers_the_damping_of_a_second_order_loop(zeta):
+    time, wave = step_response(zeta)
+    damping, lobes = measure.ringing(time, wave, 20e-6, 1e-6)
+    assert damping == pytest.approx(zeta, abs=0.01)
+    assert lobes >= 4
+
+
+def test_ringing_of_a_growing_record_is_negative():
+    time, wave = step_response(-0.05, stop=200e-6)
+    damping, _ = measure.ringing(time, wave, 20e-6, 1e-6)
+    assert damping == pytest.approx(-0.05, abs=0.01)
+
+
+def test_ringing_under_the_floor_gives_a_lower_bound():
+    # At 0.8 each lobe is 1.5 % of the one before, so after the undershoot the next peak lies under
+    # a 1e-6 floor and the bound comes from the undershoot alone.
+    time, wave = step_response(0.8)
+    undershoot = -wave.min()
+    damping, lobes = measure.ringing(time, wave, 20e-6, 1e-6)
+    decrement = math.log(undershoot / 1e-6)
+    assert lobes == 2
+    assert damping == pytest.approx(decrement / math.sqrt(math.pi ** 2 + decrement ** 2), rel=1e-6)
+    assert damping < 0.8
+    damping, lobes = measure.ringing(time, wave, 20e-6, undershoot * 1.01)
+    decrement = math.log(wave.max() / (undershoot * 1.01))
+    assert lobes == 1
+    assert damping == pytest.approx(decrement / math.sqrt(math.pi ** 2 + decrement ** 2), rel=1e-6)
+
+
+def test_ringing_ignores_jitter_about_zero():
+    time, wave = step_response(0.23)
+    jitter = 3e-7 * np.sin(2 * np.pi * 2e6 * time)
+    damping, lobes = measure.ringing(time, wave + jitter, 20e-6, 1e-6)
+    assert damping == pytest.approx(0.23, abs=0.01)
+
+
+@pytest.mark.parametrize("start, floor", [(20e-6, 0.0), (20e-6, math.nan), (399.99e-6, 1e-6), (20e-6, 1.0)])
+def test_ringing_refuses_a_bad_floor_a_short_or_a_quiet_record(start, floor):
+    time, wave = step_response(0.23)
+    with pytest.raises(measure.MeasureError):
+        measure.ringing(time, wave, start, floor)
+
+
 # READING
 
 def test_read_table(tmp_path):

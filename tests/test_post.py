@@ -132,3 +132,43 @@ def test_thd_of_a_runaway_reads_the_residual(run_folder):
     figures = post.thd()
     assert figures["thd_db"] == pytest.approx(0.0, abs=0.3)
     assert figures["vout_vpp"] > 1.1
+
+
+# COMMON-MODE STEP
+
+def ringing_common(zeta, level=0.45, frequency=30e3, stop=320e-6):
+    time = np.linspace(0, stop, 6401)
+    after = np.clip(time - 20e-6, 0, None)
+    natural = 2 * np.pi * frequency
+    wave = 1e-3 * np.exp(-zeta * natural * after) * np.sin(natural * math.sqrt(1 - zeta ** 2) * after)
+    return time, level + wave
+
+
+def test_cm_step_reads_the_damping_about_the_level_before_the_step(run_folder):
+    for zeta in (0.23, 0.45):
+        time, common = ringing_common(zeta)
+        write_table(run_folder / "step.dat", ["time", "common"], [time, common])
+        (run_folder / "step_end.txt").write_text("3.2e-4 3.2e-4\n")
+        figures = post.cm_step()
+        assert figures["damping"] == pytest.approx(zeta, abs=0.01)
+        assert figures["peak_mv"] == pytest.approx(1e3 * (common.max() - 0.45), rel=1e-3)
+
+
+def test_cm_step_of_a_runaway_is_negative(run_folder):
+    time, common = ringing_common(-0.05, stop=150e-6)
+    write_table(run_folder / "step.dat", ["time", "common"], [time, common])
+    (run_folder / "step_end.txt").write_text("3.2e-4 1.5e-4\n")
+    (run_folder / "run.log").write_text("condition met\n")
+    assert post.cm_step()["damping"] < 0
+
+
+def test_cm_step_needs_its_end_file_and_a_record_before_the_step(run_folder):
+    time, common = ringing_common(0.23)
+    write_table(run_folder / "step.dat", ["time", "common"], [time, common])
+    with pytest.raises(measure.MeasureError, match="step_end.txt"):
+        post.cm_step()
+    (run_folder / "step_end.txt").write_text("3.2e-4 3.2e-4\n")
+    keep = time >= 19.92e-6
+    write_table(run_folder / "step.dat", ["time", "common"], [time[keep], common[keep]])
+    with pytest.raises(measure.MeasureError, match="before the step"):
+        post.cm_step()
