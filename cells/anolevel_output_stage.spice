@@ -179,10 +179,10 @@ XINT_TURN INT_UP INT_REFERENCE VSS VSS sky130_fd_pr__nfet_01v8 w=1 l=8 ad=0.29 a
 XINT_UP_DIODE INT_UP INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_SOURCE INTEGRAL INT_UP VDD VDD sky130_fd_pr__pfet_01v8 w=2 l=8 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XINT_HOLD INTEGRAL VSS sky130_fd_pr__cap_mim_m3_1 w=60 l=60 ; 7 pF
-* The outputs fed forward to INTEGRAL give the loop its zero, and the loop crosses over
-* near 250 kHz. The two plates cancel for differential signals.
-XINT_LEAD_P OUTP INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=16 l=16 ; 0.5 pF
-XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=16 l=16
+* The outputs fed forward to INTEGRAL give the loop a zero under its crossover near 45 kHz.
+* The two plates cancel for differential signals.
+XINT_LEAD_P OUTP INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=25 l=25 ; 1.25 pF: the zero falls and the crossover rises
+XINT_LEAD_N OUTN INTEGRAL sky130_fd_pr__cap_mim_m3_1 w=25 l=25
 
 * STEER
 * VBP goes to VDD in power-down and opens INT_SUPPLY, so the steer and the release stay off.

@@ -486,7 +486,7 @@ crossing near 40 kHz, and the ss_cold operating point of the loop bench went wro
 (four dividers) keeps pm_cm at 59.4 deg at ff_hot in the loop bench and brings the worst crossing alive
 286 us after release, with its peaks from 500 us on within 0.05 dB.
 
-The second ``make crossings`` run, on this circuit, reads every wakeup figure at 0.08 dB or less and every
+The second ``make crossings`` run, on that circuit, read every wakeup figure at 0.08 dB or less and every
 phase margin at 59 deg or more. One case misses: gain_span is 19.56 dB at ff, 1.62 V, 85 C and 20.0 dB
 at ss, 1.62 V, 85 C. VC is ratiometric, so its swing is a tenth smaller at 1.62 V than at 1.8 V, and the
 hot GCU pair turns the same VC into less x (x from -0.41 to +0.55 there, against -0.48 to +0.61 at ff_hot).
@@ -498,6 +498,50 @@ as crossing_gain_span.
   non-zero exit of ``signoff sim`` as a failed run, and signoff sim exits non-zero when a row misses. It
   now takes the figures that the run wrote, after deleting any left from an earlier run, and a bench that
   writes none still reads "did not run".
+
+Common-mode loop at the integrator
+----------------------------------
+
+The loop bench opened the common-mode loop only at O1P/O1N. There the return ratio passes unity near
+34 kHz while its phase swings from -130 to -43 deg, and pm_cm read 66.8 deg at tt. The output common mode
+nevertheless rang near 30 kHz after a step. The loop has two poles below about 100 Hz, one of them the
+hold capacitor on INTEGRAL, which hold its phase near -180 deg up to the crossover, while the zero that the
+0.5 pF lead capacitors give lay above it. The loop bench now also opens the loop between INTEGRAL and the
+gates of the steer and the release followers (row pm_cm_integral), and the cm_step bench steps 2 uA into
+each output at minimum volume and reads the damping of the output common mode (row cm_step_damping,
+0.54 for 55 deg in a second-order loop). Before the mend ``signoff sim`` read pm_cm_integral 28.6, 57.5
+and 28.0 deg and cm_step_damping 0.23, 0.49 and 0.21 at tt, ss_cold and ff_hot.
+
+Opened at INTEGRAL, the rest of the path regenerates at DC, so the return ratio is negative below about 10 Hz and the project's phase-margin measure refused
+it. measure.crossing_margin reads every unity crossing by its distance from an odd multiple of 180 deg.
+
+A larger lead lowers the zero, which lies near the integrator's transconductance over the lead
+capacitance, and raises the gain of the proportional path that it forms, so the crossover rises above the zero. It also
+raises the gain of the faster loop that pm_cm reads at O1, which crosses near 0.25 MHz and draws its phase
+from the same lead. Each attempt below ran on copies of the signoff loop deck, with the extracted core
+and only the output stage changed, at tt, ss_cold and ff_hot, and attempt 2 and the kept size also at the
+six crossings of crossings.toml.
+
+- Attempt 1, 20 um square leads (about 0.8 pF): pm_cm_integral 48.7, 76.0 and 48.6 deg.
+- Attempt 2, 22 um square leads (about 0.97 pF): 57.6, 83.2 and 57.8 deg at the CI corners, but 52.5 deg
+  at ff, 1.98 V, -40 C and 55.1 deg at ss, 1.98 V, -40 C.
+- Attempt 3, 25 um square leads with 625 or 940 kOhm of res_high_po in series with each: pm_cm at O1
+  fell to 40.9 and 41.5 deg at ff_hot, because the fast loop loses the lead's phase.
+- 30 um square leads gave pm_cm_integral 83.4 deg at ff_hot, and pm_cm at O1 55.5 deg there.
+
+We kept 25 um square leads (about 1.25 pF a side). ``signoff sim`` then reads pm_cm_integral 68.7, 91.6
+and 69.2 deg, cm_step_damping 0.77, 0.70 and 0.75 (both lower bounds at tt and ss_cold, where the second
+ringing lobe stays under the 10 uV floor), pm_cm 63.5, 66.9 and 56.1 deg and pm_diff 74.7, 82.1 and
+68.9 deg at tt, ss_cold and ff_hot. The limit, wakeup, thd, tone and swing rows read within 0.15 dB of
+the CI run at commit 701731a, and output_swing_thd still misses at ff_hot (-26.5 dB). Start-up reads
+0.27, 0.23 and 0.32 ms against 0.32, 0.24 and 0.36 ms. ``make crossings`` on this circuit reads
+pm_cm_integral 64.6 deg or more and pm_cm 56.2 deg or more at the six crossings, with every wakeup figure
+at 0.08 dB or less.
+
+- The first cm_step deck stepped the current in 100 ns. The edge also rang the fast path near 400 kHz,
+  whose lobes mixed with the slow ones, and with 30 um leads the bench read a damping of -0.02 at ff_hot
+  where the slow ringing had one small overshoot. A 2 us edge leaves only the slow mode, and it reads
+  0.230, 0.486 and 0.209 on the unmended circuit, as the 100 ns edge did.
 
 Planted fault on the new output stage
 -------------------------------------

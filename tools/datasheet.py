@@ -348,7 +348,9 @@ GROUPS = [
     ]),
     ("Stability", [
         Figure("Differential loop phase margin, minimum gain", "deg", row="pm_diff"),
-        Figure("Common-mode loop phase margin, minimum gain", "deg", row="pm_cm"),
+        Figure("Common-mode loop phase margin, minimum gain, opened at O1", "deg", row="pm_cm"),
+        Figure("Common-mode loop phase margin, minimum gain, opened at the integrator", "deg", row="pm_cm_integral"),
+        Figure("Output common-mode damping after a 2 uA step a side, minimum gain", "", row="cm_step_damping"),
         Figure("Knee reference loop phase margin", "deg", row="pm_knee"),
         Figure("Overdrive loop phase margin", "deg", row="pm_overdrive"),
         Figure("Bias copy loop phase margin", "deg", row="pm_copy"),
