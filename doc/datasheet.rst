@@ -79,7 +79,8 @@ Volume
 
 VC sets the volume as VC = VDD (1/2 + v/6), with v from -1 (minimum) to +1 (maximum). Mid volume is
 therefore VC = VDD/2. A divider across VDD is the intended source, because the gain then does not move with
-the supply. The gain control pair's transfer scales with temperature, so the gain at the ends of the range
+the supply. The figures were taken with VC from a low-impedance source. VC feeds an on-chip resistor
+divider to VMID, so the resistance of an external divider lowers the span. The gain control pair's transfer scales with temperature, so the gain at the ends of the range
 differs between corners. The figures give both ends, and the gain plot shows the law at the three corners.
 
 Knee
@@ -87,8 +88,10 @@ Knee
 
 VTH is referred to VSS and sets the knee directly. A VTH of 0.25 V limits each output to a 0.25 V peak
 about the output common mode, so the limited differential output is 4 VTH peak-to-peak. The knee is the
-1 dB compression point, and it does not move with the volume setting. VTH must stay within 0.20 to 0.30 V,
-the range that the benches cover.
+1 dB compression point, and it does not move with the volume setting. The limiting figures are taken at
+maximum volume. At minimum volume an input 12 dB over the knee drives INP and INN past the junctions of
+MRC1, and the limited output then distorts beyond the -26 dB of the limited-output row at tt and ff_hot.
+VTH must stay within 0.20 to 0.30 V, the range that the benches cover.
 
 Power-down and start-up
 ~~~~~~~~~~~~~~~~~~~~~~~
@@ -99,7 +102,8 @@ and every output peak is within 1 dB of its final amplitude from 0.5 ms on.
 
 At the first power-up the coupling capacitors are empty. With PD low they charge through the quads, and
 the time to 1 % of their charge is given in the figures (startup bench). The slowest corner crossing is
-given in Corner crossings. The first power-up should be done with PD low. With PD high only the keepers
+given in Corner crossings. While the capacitors charge, VCM and with it the output common mode stay more
+than 1 % low for milliseconds at 85 C. The first power-up should be done with PD low. With PD high only the keepers
 charge the capacitors, on IBIAS alone, and INP was still 24 mV short of its level after 2.9 s at tt (Design
 notes, section Start-up).
 

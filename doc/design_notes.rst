@@ -105,10 +105,9 @@ every corner, so the ramp itself sets the time.
 The same bench then ramps VDD with empty capacitors, as at the first power-up, and times INP and INN into 1 %
 of their operating value. The capacitors charge through MRC1 and MRC2 in series from the outputs, which the
 common-mode loop holds at VCM, with a time constant near 110 ms at tt. They take 482 ms at tt, 388 ms at
-ss_cold and 495 ms at ff_hot. The output common mode sits within 8 mV of its final value from 1 ms on, while
-VCM reads up to 5 mV low until the inputs pass about 50 mV, because the quads' well on VCM forward-biases into
-the empty inputs. A first power-up with PD high is much slower: the keepers charge the capacitors from VCM,
-which IBIAS alone feeds. With PD held high through the ramp, INP was still 24 mV under its operating value
+ss_cold and 495 ms at ff_hot. VCM reads low until the inputs have charged, because the empty inputs
+forward-bias the junctions of MRC1 from the quads' well on VCM. A first power-up with PD high is much slower:
+the keepers charge the capacitors from VCM, which IBIAS alone feeds. With PD held high through the ramp, INP was still 24 mV under its operating value
 after 2.9 s at tt.
 
 Peak detector

@@ -329,7 +329,7 @@ GROUPS = [
         Figure("THD at that swing", "dB", row="output_swing_thd"),
         Figure("Output common-mode error", "mV", row="output_common_mode"),
     ]),
-    ("Limiting", [
+    ("Limiting, maximum volume", [
         Figure("Knee error, VTH = 0.20 V", "dB", row="knee_tracks_vth"),
         Figure("Knee error, VTH = 0.30 V", "dB", row="knee_tracks_vth_high"),
         Figure("Output rise, knee to 12 dB above", "dB", row="limit_rise"),
@@ -343,7 +343,7 @@ GROUPS = [
     ]),
     ("Power-down and start-up", [
         Figure("Output peak error from 0.5 ms after PD release", "dB", row="wakeup"),
-        Figure("Bias start-up after VDD", "ms", row="startup"),
+        Figure("Bias start-up after VDD, coupling capacitors charged", "ms", row="startup"),
         Figure("Coupling capacitors into 1 %, first power-up", "ms", bench="startup", printed="coupling_ms"),
     ]),
     ("Stability", [

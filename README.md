@@ -143,8 +143,9 @@ prints:
 
 The planted faults mrc1_finger_count (model_g1_imbalance reads -134.9 to -151.3 % under it) and
 mrc2_cross_straight_loop (pm_diff reads -21.6 to -44.8 deg) are caught, and so is the layout fault of the core. mrc2_cross_straight
-is listed as not caught, because its tone transient does not finish within the bench's limit. The one
-corner crossing that misses is in doc/crossings.rst. The verdicts of this run are SIGNOFF PASS for the core
+is listed as not caught, because its tone transient does not finish within the bench's limit. The
+gain_span row fails at ff, 1.62 V, 85 C and at tt, 1.62 V, 85 C, the second outside the crossing table in
+doc/crossings.rst. The verdicts of this run are SIGNOFF PASS for the core
 and SIGNOFF OPEN for the amplifier.
 
 ## Sign-off
