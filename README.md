@@ -58,7 +58,7 @@ and the amplifier wakes up in under 0.5 ms (wakeup bench).
 
 ## Results
 
-Figures of the CI run at commit 701731a (`bash .ci/run` in a clean clone, about 38 minutes), at the three
+Figures of the CI run at commit 2fe2de0 (`bash .ci/run` in a clean clone, about 40 minutes), at the three
 CI corners: `signoff run signoff/preamp.toml` and `signoff run signoff/core.toml`, written out by
 `tools/results.py`. Every preamp bench simulates the drawn core from its extraction (capacitance only) and
 the other four blocks from their schematics. The model rows compare the Python model, whose parameters come
@@ -70,31 +70,31 @@ design-review cases, attack and release, the model's checks and the datasheet's 
 | Row | Limit | Unit | tt | ss_cold | ff_hot | Source |
 |---|---|---|---|---|---|---|
 | noise | <= 10 | uVrms | 5.656 | 4.685 | 6.837 | extracted core |
-| thd | <= -55 | dB | -64.12 | -58.75 | -68.43 | extracted core |
+| thd | <= -55 | dB | -64.11 | -58.81 | -68.44 | extracted core |
 | thd_level | >= 0.6 | Vpp | 0.6611 | 0.6621 | 0.6605 | extracted core |
 | gain_span | >= 20 | dB | 25.01 | 26.63 | 24.28 | extracted core |
-| limit_rise | <= 3 | dB | 0.5995 | 0.6924 | 0.5681 | extracted core |
+| limit_rise | <= 3 | dB | 0.5996 | 0.6924 | 0.568 | extracted core |
 | limit_settle | <= 10 | ms | 2.241 | 1.238 | 4.238 | extracted core |
 | offset | <= 1.5 | mV | 0.5055 | - | - | extracted core |
-| wakeup | <= 1 | dB | 0.04728 | 0.0495 | 0.04771 | extracted core |
+| wakeup | <= 1 | dB | 0.04725 | 0.0492 | 0.04761 | extracted core |
 | power | <= 360 | uW | 292.6 | - | - | extracted core |
 | pd_current | <= 100 (stretch) | nA | - | - | 0.9553 | extracted core |
 | gain_law | <= 1 (stretch) | dB | 0.07635 | 0.1599 | 0.02762 | extracted core |
 | function_tt | >= 15 <= 17 | dB | 16.67 | - | - | extracted core |
 | function | >= 14 <= 18 | dB | 16.67 | 16.98 | 16.44 | extracted core |
-| pm_diff | >= 55 | deg | 75.82 | 83.2 | 69.81 | extracted core |
-| pm_cm | >= 55 | deg | 66.84 | 72.2 | 59.41 | extracted core |
-| model_gain | <= 0.5 | dB | 0.003814 | 0.007017 | 0.002119 | model, extracted core |
-| thd_knee_margin | >= 6 | dB | 7.677 | 7.664 | 7.684 | extracted core |
+| pm_diff | >= 55 | deg | 74.75 | 82.14 | 68.94 | extracted core |
+| pm_cm | >= 55 | deg | 63.46 | 66.87 | 56.15 | extracted core |
+| model_gain | <= 0.5 | dB | 0.003815 | 0.007018 | 0.00212 | model, extracted core |
+| thd_knee_margin | >= 6 | dB | 7.677 | 7.665 | 7.684 | extracted core |
 | tone_knee_margin | >= 10 | dB | 13.19 | 12.88 | 13.42 | extracted core |
 | wakeup_knee_margin | >= 10 | dB | 13.23 | 12.89 | 13.4 | extracted core |
-| knee_tracks_vth | >= -1 <= 1 | dB | 0.2903 | 0.1084 | 0.2873 | extracted core |
-| knee_tracks_vth_high | >= -1 <= 1 | dB | 0.2589 | 0.09858 | 0.4416 | extracted core |
-| limited_unclipped | <= -26 | dB | -44.42 | -41.43 | -41.62 | extracted core |
+| knee_tracks_vth | >= -1 <= 1 | dB | 0.2902 | 0.1063 | 0.2863 | extracted core |
+| knee_tracks_vth_high | >= -1 <= 1 | dB | 0.2584 | 0.09631 | 0.4326 | extracted core |
+| limited_unclipped | <= -26 | dB | -44.43 | -41.43 | -41.63 | extracted core |
 | offset_min_volume | <= 1.5 | mV | 1.33 | - | - | extracted core |
 | offset_max_volume | <= 1.5 | mV | 0.2859 | - | - | extracted core |
 | quad_hd3 | <= -57 | dB | -61.8 | -57.49 | -65.57 | extracted core |
-| audio_band | <= 1 | dB | 0.0097 | 0.018 | 0.0074 | extracted core |
+| audio_band | <= 1 | dB | 0.0097 | 0.0179 | 0.0073 | extracted core |
 | ota_gain_1k | >= 75 | dB | 78.26 | 78.74 | 75.92 | extracted core |
 | ota_gbw | >= 2 | MHz | 15.39 | 13.27 | 16.29 | extracted core |
 | pm_knee | >= 55 | deg | 86.52 | 86.35 | 86.5 | extracted core |
@@ -102,22 +102,24 @@ design-review cases, attack and release, the model's checks and the datasheet's 
 | noise_gain_max | <= 3.5 |  | 3.255 | 3.355 | 3.248 | extracted core |
 | noise_gain_mid | <= 6 |  | 5.729 | 5.931 | 5.732 | extracted core |
 | env_leakage | <= 3.5 | pA | - | - | 3.084 | extracted core |
-| pm_overdrive | >= 55 | deg | 76.23 | 77.18 | 73.91 | extracted core |
-| pm_copy | >= 55 | deg | 88.59 | 87.51 | 89.42 | extracted core |
-| startup | <= 1 | ms | 0.3208 | 0.2439 | 0.3621 | extracted core |
-| attack | >= 0.5 <= 2 | ms | 1.004 | 1.12 | 1.1 | extracted core |
+| pm_overdrive | >= 55 | deg | 76.12 | 77.06 | 73.87 | extracted core |
+| pm_copy | >= 55 | deg | 88.63 | 87.57 | 89.44 | extracted core |
+| pm_cm_integral | >= 55 | deg | 68.71 | 91.55 | 69.22 | extracted core |
+| cm_step_damping | >= 0.54 |  | 0.7657 | 0.7026 | 0.7471 | extracted core |
+| startup | <= 1 | ms | 0.2732 | 0.2308 | 0.3197 | extracted core |
+| attack | >= 0.5 <= 2 | ms | 1.002 | 1.127 | 1.11 | extracted core |
 | release | >= 50 <= 200 | ms | **13.52** | **10.29** | **15.16** | extracted core |
 | model_k_ratio | >= 6.2 <= 7 |  | 6.498 | 6.659 | 6.384 | model, extracted core |
 | model_g1_imbalance | >= -1 <= 1 | % | 0 | 0 | 0 | model, extracted core |
 | model_g2_imbalance | >= -1 <= 1 | % | 0 | 0.001 | 0 | model, extracted core |
-| attack_model | >= -25 <= 25 | % | 16.2 | 4.617 | **-99.64** | model, extracted core |
-| release_model | >= -25 <= 25 | % | 2.484 | 3.346 | 6.328 | model, extracted core |
-| psrr | >= 40 | dB | 68.38 to 78.07 | 59.03 to 73.59 | 69.69 to 77.87 | extracted core |
-| cmrr | >= 40 | dB | 55.33 to 83.52 | 54.39 to 72.47 | 56.28 to 81.16 | extracted core |
+| attack_model | >= -25 <= 25 | % | 16.53 | 4.027 | **-99.65** | model, extracted core |
+| release_model | >= -25 <= 25 | % | 2.484 | 3.336 | 6.304 | model, extracted core |
+| psrr | >= 40 | dB | 67.16 to 78 | 58.93 to 73.57 | 68.34 to 77.88 | extracted core |
+| cmrr | >= 40 | dB | 55.33 to 83.54 | 54.35 to 72.44 | 56.28 to 81.17 | extracted core |
 | input_impedance | >= 4 | kOhm | 5.23 | 5.085 | 5.353 | extracted core |
 | high_pass_corner | <= 50 | Hz | 25.6 | 26.21 | 25.1 | extracted core |
-| output_swing | >= 1.07 <= 1.35 | Vpp | 1.31 | 1.295 | 1.333 | extracted core |
-| output_swing_thd | <= -40 | dB | -42.78 | -40.78 | **-26.32** | extracted core |
+| output_swing | >= 1.07 <= 1.35 | Vpp | 1.31 | 1.295 | 1.331 | extracted core |
+| output_swing_thd | <= -40 | dB | -42.79 | -40.8 | **-26.46** | extracted core |
 | noise_density_1k | <= 112 | nV/rtHz | 66.32 | 55.95 | 79.72 | extracted core |
 | noise_density_10k | <= 112 | nV/rtHz | 60.84 | 49.27 | 74.06 | extracted core |
 
@@ -141,10 +143,9 @@ prints:
 - output_swing_thd misses at ff_hot, where at VTH = 0.30 V and 12 dB over the knee both outputs flatten
   near the ends of their swing (design notes, Output swing at the highest knee).
 
-The planted faults mrc1_finger_count (model_g1_imbalance reads -134.9 to -151.3 % under it) and
-mrc2_cross_straight_loop (pm_diff reads -21.6 to -44.8 deg) are caught, and so is the layout fault of the core. mrc2_cross_straight
-is listed as not caught, because its tone transient does not finish within the bench's limit. The
-gain_span row fails at ff, 1.62 V, 85 C and at tt, 1.62 V, 85 C, the second outside the crossing table in
+The planted faults are caught: mrc2_cross_straight (function reads 30.3 to 31.2 dB under it),
+mrc2_cross_straight_loop (pm_diff reads -23.8 to -45.9 deg), mrc1_finger_count (model_g1_imbalance reads
+-134.9 to -151.3 %) and the layout fault of the core. The gain_span row fails at ff, 1.62 V, 85 C and at tt, 1.62 V, 85 C, the second outside the crossing table in
 doc/crossings.rst. The verdicts of this run are SIGNOFF PASS for the core
 and SIGNOFF OPEN for the amplifier.
 
