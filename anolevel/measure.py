@@ -423,6 +423,30 @@ def worst_open_loop(records):
     return min(gain for gain, _ in figures), min(bandwidth for _, bandwidth in figures)
 
 
+def _distance_from_odd_half_turn(degrees):
+    """Distance in degrees of a phase from the nearest odd multiple of 180 degrees."""
+    return 180 - abs((degrees + 180) % 360 - 180)
+
+
+def _unity_crossings(frequency, loop_gain):
+    """Each unity crossing of a loop gain above one at its low end, as (frequency, unwrapped phase),
+    interpolated in log frequency and log magnitude, with the mask of points above one and the phase."""
+    magnitude = np.abs(loop_gain)
+    if magnitude[0] <= 1:
+        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
+    above = magnitude > 1
+    changes = np.flatnonzero(above[:-1] != above[1:])
+    if changes.size == 0:
+        raise MeasureError("no unity-gain crossing in the record")
+    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
+    crossings = []
+    for index in changes + 1:
+        share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
+        crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
+        crossings.append((crossing, phase[index - 1] + share * (phase[index] - phase[index - 1])))
+    return crossings, above, phase
+
+
 def phase_margin(frequency, loop_gain):
     """Crossover frequency and phase margin in degrees of a loop gain positive at low frequency.
 
@@ -436,31 +460,18 @@ def phase_margin(frequency, loop_gain):
     loop_gain = np.asarray(loop_gain, dtype=complex)
     if frequency.size < 2 or frequency.shape != loop_gain.shape or not np.all(np.isfinite(loop_gain)):
         raise MeasureError("bad loop-gain record")
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
-    if loop_gain[0].real <= 0:
+    if loop_gain[0].real <= 0 and abs(loop_gain[0]) > 1:
         raise MeasureError("loop gain is not positive at low frequency: the feedback is not negative")
-    above = magnitude > 1
-    changes = np.flatnonzero(above[:-1] != above[1:])
-    if changes.size == 0:
-        raise MeasureError("no unity-gain crossing in the record")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-
-    def distance(degrees):
-        return 180 - abs((degrees + 180) % 360 - 180)
-
+    crossings, above, phase = _unity_crossings(frequency, loop_gain)
     worst = None
-    for number, index in enumerate(changes + 1):
-        share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-        crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
-        crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-        margin = 180 + crossing_phase if number == 0 else distance(crossing_phase)
+    for number, (crossing, crossing_phase) in enumerate(crossings):
+        margin = 180 + crossing_phase if number == 0 else _distance_from_odd_half_turn(crossing_phase)
         if worst is None or margin < worst[1]:
             worst = (crossing, margin)
-    for index in np.flatnonzero(above[changes[0] + 1:]) + changes[0] + 1:
-        if distance(phase[index]) < worst[1]:
-            worst = (frequency[index], distance(phase[index]))
+    first = int(np.flatnonzero(above[:-1] != above[1:])[0]) + 1
+    for index in np.flatnonzero(above[first:]) + first:
+        if _distance_from_odd_half_turn(phase[index]) < worst[1]:
+            worst = (frequency[index], _distance_from_odd_half_turn(phase[index]))
     return worst
 
 
@@ -473,25 +484,11 @@ def crossing_margin(frequency, loop_gain):
     crossover although the closed loop is stable.
     """
     frequency, loop_gain = _checked_response(frequency, loop_gain)
-    magnitude = np.abs(loop_gain)
-    if magnitude[0] <= 1:
-        raise MeasureError(f"loop gain {magnitude[0]:.3g} at {frequency[0]:.3g} Hz is not above one")
-    if np.any(magnitude <= 0):
+    if np.any(np.abs(loop_gain) <= 0):
         raise MeasureError("loop gain has a zero magnitude")
-    above = magnitude > 1
-    changes = np.flatnonzero(above[:-1] != above[1:])
-    if changes.size == 0:
-        raise MeasureError("no unity-gain crossing in the record")
-    phase = np.degrees(np.unwrap(np.angle(loop_gain)))
-    worst = None
-    for index in changes + 1:
-        share = math.log(magnitude[index - 1]) / (math.log(magnitude[index - 1]) - math.log(magnitude[index]))
-        crossing = math.exp(math.log(frequency[index - 1]) + share * math.log(frequency[index] / frequency[index - 1]))
-        crossing_phase = phase[index - 1] + share * (phase[index] - phase[index - 1])
-        margin = 180 - abs((crossing_phase + 180) % 360 - 180)
-        if worst is None or margin < worst[1]:
-            worst = (crossing, margin)
-    return worst
+    crossings, _, _ = _unity_crossings(frequency, loop_gain)
+    crossing, crossing_phase = min(crossings, key=lambda item: _distance_from_odd_half_turn(item[1]))
+    return crossing, _distance_from_odd_half_turn(crossing_phase)
 
 
 # RINGING
