@@ -189,8 +189,8 @@ in a revision-1 netlist with revision 2's quads. Figures are tt / ss_cold / ff_h
      - own row ota_gain_1k (loop bench); thd at every corner
      - 78.3 / 78.7 / 75.9 dB
    * - R2-6
-     - Opened only at O1, the common-mode loop read 67 deg at tt while ringing near 30 kHz (damping 0.23).
+     - Opened only at O1, the common-mode loop read 67 deg while ringing near 30 kHz.
      - breaks pm_cm
      - Lead capacitors 1.25 pF a side.
-     - rows pm_cm_integral, cm_step_damping
-     - 68.7 / 91.6 / 69.2 deg; 0.77 / 0.70 / 0.75 (CI run at 2fe2de0)
+     - pm_cm_integral, cm_step_damping
+     - 68.7 / 91.6 / 69.2 deg; 0.77 / 0.70 / 0.75 (CI run 2fe2de0)
