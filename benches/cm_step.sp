@@ -6,7 +6,7 @@ vpd pd 0 0
 
 * COMMON-MODE STEP
 * The 2 us edge is short against the integrator loop's ringing period (20 to 35 us) and leaves
-* the fast common-mode loop that pm_cm reads (crossing near 0.25 MHz) unexcited, so one mode rings.
+* the fast common-mode loop that pm_cm reads (crossing near 0.25 MHz) barely excited, so one mode rings.
 istepp 0 outp pwl(0 0 20u 0 22u 2u)
 istepn 0 outn pwl(0 0 20u 0 22u 2u)
 

@@ -32,8 +32,8 @@ iinjn 0 o1n_stage dc 0 ac 0
 vinjk knee_gate knee_drive dc 0 ac 0
 iinjk 0 knee_gate dc 0 ac 0
 
-* The common-mode loop opens a second time between the integrator and the gates of the steer and
-* the release followers, where its two low poles and the lead's zero all lie on one side.
+* The common-mode loop opens a second time, between the integrator's output and the gates of the
+* steer and the release followers.
 vinji int_gate integral dc 0 ac 0
 iinji 0 int_gate dc 0 ac 0
 
